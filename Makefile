@@ -1,0 +1,41 @@
+# quench: build, the main run and the tests
+
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED  := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all setup tools tt test unit signoff clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+tools:
+	@for tool in ngspice verilator iverilog python3 $(SIGNOFF); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models" || \
+	    { echo "missing kit: ihp-sg13g2 under PDK_ROOT ($$PDK_ROOT)" >&2; exit 1; }
+	@test -f "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" || \
+	    { echo "missing library: sg13g2_stdcell SPICE under PDK_ROOT" >&2; exit 1; }
+	@python3 -c "import pytest" 2>/dev/null || { echo "missing Python package: pytest" >&2; exit 1; }
+
+# the whole circuit at the typical corner
+tt: tools cosim
+	$(SIGNOFF) sim signoff/quench.toml frontend --corner tt
+
+setup:
+	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
+
+unit: setup tools cosim
+	python3 -m pytest -q tests
+	sh tests/logic/run.sh
+
+signoff: tools cosim
+	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
+	    $(SIGNOFF) run $$config || status=1; done; \
+	echo "pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'; exit $$status
+
+test: unit signoff
+
+clean:
+	rm -rf build

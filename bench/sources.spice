@@ -1,0 +1,9 @@
+* Bench references: VCM through 50 Ohm, VTH through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm
+.subckt references VCM VTH IBIAS VSS vcm=0.15 vth_offset=15m
+vcm_source vcm_source VSS {vcm}
+rcm vcm_source VCM 50
+vth_source vth_source VSS {vcm + vth_offset}
+rth vth_source VTH 1k
+ibias_source VSS IBIAS 10u
+rbias IBIAS VSS 10meg
+.ends references

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the
+requirements and the plan. Findings R1 to R9 came from that review, and C1 to C3 from a
+second reading of the plan. Each finding below names the failing case, its severity, the fix
+that the design carries and the bench or row that covers it in ``signoff/quench.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Offset storage held the preamplifier output at the 0.15 V baseline while the decision
+       is taken at the first inverter's trip point, about VDD/2. With a first-stage gain of 100
+       that leaves 3.9 to 5.1 mV at OUTA, always of one sign, so every decision reads low and
+       the code ends at 00000.
+     - serious
+     - The correction is stored where the decision is made: main pair on VTH, auxiliary pair
+       on two hold capacitors, a loop around the first stage during AZ, and a second stage
+       whose trip point is zero differential input by current ratios.
+     - ``decision`` bench, 3 corners x 20 samples; the AZ loop in the ``stability`` bench
+   * - R2
+     - Edges detected against the auto-zeroed level. At ss_cold with RQ CD -30 % the start
+       code leaves an undershooting tail that crosses the hold plus hysteresis about 1 us
+       after reset, which gives false reference and decision edges and a code of 11111.
+     - serious
+     - Every avalanche edge is detected with CAL=0 against VTH. CAL=1 only for the sample.
+       An edge counts only after two low cycles, and the first edge is only a time reference.
+     - ``calibrate`` bench: reset phase drawn per sample, and the ``calibration_reset_phase``
+       row at 0.1, 0.45 and 0.48 us after an avalanche; ``logic_sequence`` row
+   * - R3
+     - Switching a preamplifier gate between VTH and a hold shares the gate charge and moves
+       the hold by about 3 mV.
+     - serious
+     - No gate is switched onto a hold node. CAL steers the auxiliary pair's drain currents.
+     - ``decision`` bench, which runs the logic's own AZ and CAL timing
+   * - R4
+     - The threshold budget used the tt gain. At ff_hot the mean is 107 mV and the bound 136
+       to 142 mV. A hysteresis on the rising trip point and a single-ended trip point both
+       move the threshold with corner and supply.
+     - serious
+     - Sigma at OUTA held under 0.60 mV (large input pairs), VTH set so that the corners
+       straddle 100 mV, hysteresis on the falling trip point only, trip point differential.
+     - ``threshold`` bench, 3 corners x 20 samples
+   * - R5
+     - The decision residual did not close. A late sample and small holds leave 0.54 mV,
+       a 25 % dead zone, and with the LSB 37 % against the 35 % row. The transient is
+       noiseless, so CI cannot see the kT/C part.
+     - serious
+     - Edge capture by a flop clocked by the comparator, sample 3 cycles after the
+       synchronised edge (400 to 500 ns), holds of at least 1 pF with half-size dummies,
+       kT/C printed from ``.noise`` as an estimate.
+     - ``decision`` bench; the sequence bench checks the sample time
+   * - R6
+     - Calibration time ignored synchroniser latency and lost avalanches, about 22 us.
+     - moderate
+     - Asynchronous edge capture with CAL=0 detection. Worst case 19.2 us.
+     - ``calibration_time`` and ``calibration_time_reset_phase`` rows; the sequence bench
+       reports the worst time over its reset phases
+   * - R7
+     - At ss_cold, code 31, 0.6 pF of parasitics on X takes the fast pole past 35 ns.
+     - moderate
+     - Amplifier pair in its own well tied to its source. CP sized with the real amplifier
+       on X.
+     - ``network`` bench at codes 0 and 31, every corner, with the amplifier loading X
+   * - R8
+     - The attenuation row runs at code 16, which the network bench did not run.
+     - moderate
+     - The network bench prints every figure at any code.
+     - ``attenuation`` row
+   * - R9
+     - A 50 mV test-charge step sits at about the count threshold of an avalanche edge.
+     - moderate
+     - Injector units of about 0.25 pF, a 25 mV step.
+     - ``frontend`` bench: a pulse during a test charge counts as an error
+   * - C1
+     - The calibration budget counted only kT/C on the holds. Wideband noise of the amplifier,
+       its feedback resistors and the comparator at the decision adds about 0.18 mV rms, so
+       the dead zone and LSB reach 39 % at ss_cold.
+     - serious
+     - The ``decision`` bench prints the total noise at the decision from ``.noise``, as an
+       estimate, beside the kT/C part.
+     - ``decision`` bench; the ``decision_noise`` row
+   * - C2
+     - With a first-stage gain of 20 in the AZ loop, about 0.6 mV of the standing VTH
+       difference remains after auto-zero, always of one sign.
+     - serious
+     - A separate gain stage in the AZ loop, active only during AZ, for a loop gain of at
+       least 100.
+     - ``decision`` bench and the ``decision_budget`` row; the AZ loop in ``stability``
+   * - C3
+     - The threshold budget assumed a full 12 ns exponential avalanche. A real avalanche
+       stops at the 100 uA hold current, so a pad step well under 65 mV can trip the
+       comparator, while a bench driven by the budget's waveform reports 97 mV.
+     - serious
+     - The threshold bench drives the pad with the SPAD model at reduced excess bias, and
+       the threshold is the pad step. VTH was set from that bench.
+     - ``threshold`` bench

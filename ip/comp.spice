@@ -1,0 +1,137 @@
+* comp: auto-zeroed comparator with a stored baseline for calibration
+
+.subckt comp INP VTH CAL AZ HYST OUT IB VDD VSS
+xpre INP VTH HA HB STEER STEERB HYSTB D1 D2 CM IB VDD VSS comp_pre
+xaz D1 D2 HA HB AZ CAL STEER STEERB IB VDD VSS comp_az
+xout D1 D2 CM HYST HYSTB OUT VDD VSS comp_out
+xwires D1 D2 HA HB OUT VSS comp_wires
+.ends
+
+* first stage
+.subckt comp_pre INP VTH HA HB STEER STEERB HYSTB D1 D2 CM IB VDD VSS
+
+* bias
+xmbias IB IB VDD VDD sg13_lv_pmos w=8u l=1u          ; wide 10 uA diode keeps every tail out of triode at 1.08 V
+xmtail S IB VDD VDD sg13_lv_pmos w=8u l=1u m=40      ; 400 uA, gm of the main pair sets the count delay
+
+* main pair
+xm1 D1 INP S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
+xm2 D2 VTH S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
+
+* loads
+xm3 D1 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
+xm4 D2 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
+xr1 D1 CM VSS rppd w=0.5u l=90u                      ; 47 kOhm common-mode sense
+xr2 D2 CM VSS rppd w=0.5u l=90u                      ; 47 kOhm common-mode sense
+xm5 D1 D2 VSS VSS sg13_lv_nmos w=1.5u l=1u           ; cancels part of the load conductance for a gain near 28
+xm6 D2 D1 VSS VSS sg13_lv_nmos w=1.5u l=1u           ; cancels part of the load conductance for a gain near 28
+
+* auxiliary pair
+xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=8     ; 80 uA covers gm times a 20 mV standing difference
+xma XA HA SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 50 mV at the holds per 15 mV at INP
+xmb XB HB SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 50 mV at the holds per 15 mV at INP
+
+* drain current steering
+* The steering switches run as cascodes with their gates at a rail, so XA and XB
+* stay at the same level in both states and the aux drains kick nothing onto the holds.
+xs1 D1 STEERB XA XA sg13_lv_pmos w=8u l=0.13u        ; cascode at 80 uA with 0.15 V left for the aux pair
+xs2 VSS STEER XA XA sg13_lv_pmos w=8u l=0.13u        ; matches xs1
+xs3 D2 STEERB XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
+xs4 VSS STEER XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
+
+* hysteresis
+xmhyst SH IB VDD VDD sg13_lv_pmos w=4.8u l=1u        ; 6 uA into D2 is about 2 mV at INP
+xshyst D2 HYSTB SH VDD sg13_lv_pmos w=0.5u l=0.13u   ; minimum switch
+.ends
+
+* auto-zero gain stage and holds
+.subckt comp_az D1 D2 HA HB AZ CAL STEER STEERB IB VDD VSS
+
+* control
+xi1p AZB AZ VDD VDD sg13_lv_pmos w=1u l=0.13u        ; logic
+xi1n AZB AZ VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; logic
+xi2p AZ2 AZB VDD VDD sg13_lv_pmos w=1u l=0.13u       ; delay
+xi2n AZ2 AZB VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; delay
+xi3p AZ3 AZ2 VDD VDD sg13_lv_pmos w=1u l=0.13u       ; delay
+xi3n AZ3 AZ2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; delay
+xi4p AZD AZ3 VDD VDD sg13_lv_pmos w=1u l=0.13u       ; delay
+xi4n AZD AZ3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; delay
+xi5p AZDB AZD VDD VDD sg13_lv_pmos w=1u l=0.13u      ; logic
+xi5n AZDB AZD VSS VSS sg13_lv_nmos w=0.5u l=0.13u    ; logic
+
+* steer = AZD or CAL
+* The stage and the steering follow the delayed AZD, so the holds are already
+* open when the loop is disturbed at the end of auto-zero.
+xnrp1 NR1 AZD VDD VDD sg13_lv_pmos w=2u l=0.13u      ; stacked pull-up
+xnrp2 STEERB CAL NR1 VDD sg13_lv_pmos w=2u l=0.13u   ; stacked pull-up
+xnrn1 STEERB AZD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
+xnrn2 STEERB CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; logic
+xisp STEER STEERB VDD VDD sg13_lv_pmos w=2u l=0.13u  ; drives four switch gates
+xisn STEER STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives four switch gates
+
+* gain stage
+xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA sets the loop crossover near 10 MHz
+xmzen ZS AZDB ZT VDD sg13_lv_pmos w=1u l=0.13u       ; enable
+xmz1 Z D2 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
+xmz2 P D1 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
+* The NMOS mirror is stacked because a single long device has a poor output
+* resistance here, and the loop gain would drop under 100 at ff_hot.
+xmzd PM P VSS VSS sg13_lv_nmos w=1u l=4u             ; lower half of the stack
+xmzdc P P PM VSS sg13_lv_nmos w=1u l=4u              ; upper half of the stack
+xmzm ZM P VSS VSS sg13_lv_nmos w=1u l=4u             ; lower half of the stack
+xmzmc Z P ZM VSS sg13_lv_nmos w=1u l=4u              ; upper half, shields ZM from Z
+
+* hold reference
+xmref VR IB VDD VDD sg13_lv_pmos w=4u l=1u           ; 5 uA
+xrref VR VSS VSS rppd w=0.5u l=123u                  ; 64 kOhm gives about 0.32 V at every corner
+
+* hold switches
+* Both holds see the same switch and dummy, so injection is mostly common mode.
+xsa Z AZ HA VSS sg13_lv_nmos w=0.5u l=0.13u          ; small charge
+xda HA AZB HA VSS sg13_lv_nmos w=0.25u l=0.13u       ; half-size dummy
+xsb VR AZ HB VSS sg13_lv_nmos w=0.5u l=0.13u         ; matches xsa
+xdb HB AZB HB VSS sg13_lv_nmos w=0.25u l=0.13u       ; half-size dummy
+xpark Z AZB VR VSS sg13_lv_nmos w=0.5u l=0.13u       ; parks Z at VR so both switches leak alike
+
+* holds
+xca HA VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
+xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
+.ends
+
+* second stage and output
+.subckt comp_out D1 D2 CM HYST HYSTB OUT VDD VSS
+
+* second stage
+* Trip point at zero differential input by the mirror ratio, not by the inverter.
+xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=1u             ; tenth of a load, 20 uA
+xmpa P2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; small gate for a fast mirror
+xmpb N2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; matches xmpa
+xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=1u             ; matches xma
+
+* third stage
+* N2 rests at the level of P2 when the inputs balance, so this stage trips at
+* exactly that level and the inverters after it only see a full logic swing.
+xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; copy of xmpa
+xms N3 CM VSS VSS sg13_lv_nmos w=4u l=1u             ; copy of xma at the common-mode level
+
+* output inverters
+xi1p N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; small load on N3
+xi1n N4 N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; small load on N3
+xi2p OUT N4 VDD VDD sg13_lv_pmos w=2u l=0.13u        ; drives the output
+xi2n OUT N4 VSS VSS sg13_lv_nmos w=1u l=0.13u        ; drives the output
+
+* hysteresis enable
+xhp1 HYSTB HYST VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; logic
+xhp2 HYSTB OUT VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; logic
+xhn1 HYSTB HYST HN VSS sg13_lv_nmos w=0.5u l=0.13u   ; logic
+xhn2 HN OUT VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; logic
+.ends
+
+* estimated wire loads
+.subckt comp_wires D1 D2 HA HB OUT VSS
+xc1 D1 VSS cparasitic c=10f
+xc2 D2 VSS cparasitic c=10f
+xc3 HA VSS cparasitic c=5f
+xc4 HB VSS cparasitic c=5f
+xc5 OUT VSS cparasitic c=5f
+.ends

@@ -1,0 +1,96 @@
+"""Counts the frontend bench's output pulses against its avalanche triggers.
+
+Reads the table that benches/frontend.sp writes and prints errors, the pair counts, the
+test-charge peak difference and the trigger-to-output delay as name = number lines.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waves  # noqa: E402
+
+PAIR_TOLERANCE = 5e-9
+ISOLATED = 1e-6
+PEAK_WINDOW = 150e-9
+
+
+def pulses(table, name, level):
+    return waves.crossings(waves.column(table, "time"), waves.column(table, name), level)
+
+
+def measure(table, vdd):
+    time = waves.column(table, "time")
+    triggers = pulses(table, "v(trigger)", 0.5)
+    outputs = pulses(table, "v(out)", vdd / 2)
+    done = pulses(table, "v(done)", vdd / 2)
+    charges = sorted(pulses(table, "v(t0)", vdd / 2) + pulses(table, "v(t1)", vdd / 2))
+    if not triggers:
+        raise waves.WaveError("the bench fired no avalanche")
+    figures = {}
+    burst = [moment for moment in triggers if done and moment > done[0]]
+    if not done or not burst:
+        figures["errors"] = len(triggers) + 1
+        return figures
+
+    # pairs, by their spacing
+    def pair_count(spacing):
+        for first, second in zip(burst, burst[1:]):
+            if abs(second - first - spacing) < PAIR_TOLERANCE:
+                return sum(first <= moment < second + spacing for moment in outputs)
+        raise waves.WaveError(f"the burst holds no pair {spacing * 1e9:g} ns apart")
+
+    figures["avalanche_200_counts"] = pair_count(200e-9)
+    figures["avalanche_100_counts"] = pair_count(100e-9)
+
+    # one pulse per avalanche, none elsewhere; the 100 ns pair is a stretch figure
+    stretch = set()
+    for first, second in zip(burst, burst[1:]):
+        if abs(second - first - 100e-9) < PAIR_TOLERANCE:
+            stretch.update((first, second))
+    ends = burst[1:] + [time[-1]]
+    errors = 0
+    for start, stop in zip(burst, ends):
+        if start not in stretch:
+            errors += abs(sum(start <= moment < stop for moment in outputs) - 1)
+    errors += sum(done[0] < moment < burst[0] for moment in outputs)
+    figures["errors"] = errors
+
+    # trigger to output edge, on avalanches with a recovered pad
+    delays = []
+    for index, start in enumerate(burst):
+        if index == 0 or start - burst[index - 1] >= ISOLATED:
+            following = [moment for moment in outputs if moment >= start]
+            if following and following[0] - start < 100e-9:
+                delays.append(following[0] - start)
+    if delays:
+        figures["delay_ns"] = max(delays) * 1e9
+
+    # test-charge pairs: second amplifier peak against the first
+    outa = waves.column(table, "v(xcore.outa)")
+    for spacing, name in ((200e-9, "charge_200_pct"), (100e-9, "charge_100_pct")):
+        for first, second in zip(charges, charges[1:]):
+            if abs(second - first - spacing) < PAIR_TOLERANCE:
+                baseline = waves.value_at(time, outa, first - 10e-9)
+                peak_first = waves.peak(time, outa, first, min(first + PEAK_WINDOW, second)) - baseline
+                peak_second = waves.peak(time, outa, second, second + PEAK_WINDOW) - baseline
+                if peak_first <= 0:
+                    raise waves.WaveError(f"the test charge at {first:g} s gave no peak")
+                figures[name] = 100 * abs(peak_second - peak_first) / peak_first
+                break
+    return figures
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        sys.exit("usage: frontend.py TABLE VDD")
+    try:
+        figures = measure(waves.read_table(arguments[1]), float(arguments[2]))
+    except (waves.WaveError, ValueError) as error:
+        sys.exit(f"frontend.py: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
