@@ -19,17 +19,19 @@ xm1 D1 INP S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
 xm2 D2 VTH S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
 
 * loads
+* The load gates sit on the resistor midpoint, which makes the loads look inductive
+* in common mode. Larger resistors give a sharp resonance near 50 MHz.
 xm3 D1 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
 xm4 D2 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
-xr1 D1 CM VSS rppd w=0.5u l=90u                      ; 47 kOhm common-mode sense
-xr2 D2 CM VSS rppd w=0.5u l=90u                      ; 47 kOhm common-mode sense
-xm5 D1 D2 VSS VSS sg13_lv_nmos w=1.5u l=1u           ; cancels part of the load conductance for a gain near 28
-xm6 D2 D1 VSS VSS sg13_lv_nmos w=1.5u l=1u           ; cancels part of the load conductance for a gain near 28
+xr1 D1 CM VSS rppd w=0.5u l=35u                      ; 18 kOhm, low enough to damp the common-mode loop
+xr2 D2 CM VSS rppd w=0.5u l=35u                      ; 18 kOhm, low enough to damp the common-mode loop
+xm5 D1 D2 VSS VSS sg13_lv_nmos w=2u l=1u             ; cancels part of the load conductance for a gain of 20 at ff_hot
+xm6 D2 D1 VSS VSS sg13_lv_nmos w=2u l=1u             ; cancels part of the load conductance for a gain of 20 at ff_hot
 
 * auxiliary pair
 xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=8     ; 80 uA covers gm times a 20 mV standing difference
-xma XA HA SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 50 mV at the holds per 15 mV at INP
-xmb XB HB SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 50 mV at the holds per 15 mV at INP
+xma XA HA SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 85 mV at the holds per 15 mV at INP
+xmb XB HB SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 85 mV at the holds per 15 mV at INP
 
 * drain current steering
 * The steering switches run as cascodes with their gates at a rail, so XA and XB
@@ -70,7 +72,7 @@ xisp STEER STEERB VDD VDD sg13_lv_pmos w=2u l=0.13u  ; drives four switch gates
 xisn STEER STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives four switch gates
 
 * gain stage
-xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA sets the loop crossover near 10 MHz
+xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA puts the loop crossover near 4 MHz
 xmzen ZS AZDB ZT VDD sg13_lv_pmos w=1u l=0.13u       ; enable
 xmz1 Z D2 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
 xmz2 P D1 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
@@ -109,8 +111,8 @@ xmpb N2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; matches xmpa
 xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=1u             ; matches xma
 
 * third stage
-* N2 rests at the level of P2 when the inputs balance, so this stage trips at
-* exactly that level and the inverters after it only see a full logic swing.
+* Copies of xmpa and xma make this stage trip where N2 equals P2, which is where
+* the inputs balance. The inverters after it only see a full logic swing.
 xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; copy of xmpa
 xms N3 CM VSS VSS sg13_lv_nmos w=4u l=1u             ; copy of xma at the common-mode level
 

@@ -1,0 +1,134 @@
+decision: residual offset of the comparator after auto-zero, referred to OUTA
+.include ../bench/spad.spice
+
+* supplies and bias
+vdd vdd 0 {vdd}
+ibias_source 0 ibias 10u
+rbias ibias 0 10meg
+xbias ibias iba ib vdd 0 bias
+
+* baseline, previous level and decision step, all on VCM
+* OUTA follows VCM one to one, so a step of VCM is a step of the amplifier output.
+* The op point is taken 10 mV above the baseline, so the holds start away from
+* their final value and the 500 ns of auto-zero must settle them.
+vbase base 0 dc 0.15 ac 1
+vprev prev base pwl(0 10m 20n 10m 21n 0)
+bstep vcm_source prev v = v(stepshape)*v(stepsize)
+vstepshape stepshape 0 pwl(0 0 550n 0 551n 1)
+vstepsize stepsize 0 dc 0
+rcm vcm_source vcm 50
+
+* pad at rest, network at mid code, amplifier
+vtrigger trigger 0 0
+xspad pad trigger 0 spad
+vlow low 0 0
+vhigh high 0 {vdd}
+xpzc pad x vcm low low low low high vdd 0 pzc
+xamp x inp vcm iba vdd 0 amp
+
+* threshold, 10.5 mV above the baseline through 1 kOhm
+vvth vth_src 0 0.1605
+rvth vth_src vth 1k
+
+* logic inputs through kit buffers
+vaz az_src 0 pwl(0 {vdd} 500n {vdd} 501n 0)
+raz az_src az_in 50
+xbaz az az_in vdd 0 sg13g2_buf_2
+vcal cal_src 0 pwl(0 0 600n 0 601n {vdd})
+rcal cal_src cal_in 50
+xbcal cal cal_in vdd 0 sg13g2_buf_2
+vhyst hyst_src 0 0
+rhyst hyst_src hyst_in 50
+xbhyst hyst hyst_in vdd 0 sg13g2_buf_2
+
+* comparator and its load
+xc inp vth cal az hyst out ib vdd 0 comp
+xload out_buf out vdd 0 sg13g2_buf_1
+
+.control
+* pzcal samples cmp 2 cycles after CAL rises
+set tstop = 800n
+
+* noise at the auto-zero operating point
+* The hold noise is referred to OUTA by the closed-loop gain from INP to the
+* holds at 1 kHz, and the stage noise by its gain at 10 MHz, above the loop
+* crossover and below the first-stage pole.
+ac dec 10 1k 10g
+let hold_gain = mag(v(xc.ha)[0] - v(xc.hb)[0])
+let stage_gain = mag(v(xc.d2)[40] - v(xc.d1)[40])
+set hold_gain = "$&hold_gain"
+set stage_gain = "$&stage_gain"
+destroy all
+noise v(xc.ha,xc.hb) vbase dec 20 1 10g
+setplot noise2
+let hold_noise = onoise_total
+set hold_noise = "$&hold_noise"
+destroy all
+noise v(xc.d2,xc.d1) vbase dec 20 1 10g
+setplot noise2
+let stage_noise = onoise_total
+set stage_noise = "$&stage_noise"
+destroy all
+let ktc_mv_est = 1000*$hold_noise/$hold_gain
+let input_mv = 1000*$stage_noise/$stage_gain
+let noise_mv_est = sqrt(ktc_mv_est^2 + input_mv^2)
+let noise_3sigma_mv_est = 3 * noise_mv_est
+print ktc_mv_est noise_mv_est noise_3sigma_mv_est
+echo "ktc_mv_est and noise_mv_est are estimates from .noise, because ngspice devices are silent in transient"
+
+* bracket the offset
+save v(out) v(vdd)
+let lo = -2m
+let hi = 2m
+set lo = "$&lo"
+set hi = "$&hi"
+set ok = 1
+
+alter vstepsize dc = $lo
+tran 0.2n $tstop
+let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
+let last = time[length(time)-1]
+set declo = "$&dec"
+set endlo = "$&last"
+destroy all
+alter vstepsize dc = $hi
+tran 0.2n $tstop
+let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
+let last = time[length(time)-1]
+set dechi = "$&dec"
+set endhi = "$&last"
+destroy all
+let bad = ($declo gt 0.5) or ($dechi lt 0.5) or ($endlo lt 799n) or ($endhi lt 799n)
+if bad
+  set ok = 0
+  echo "offset not bracketed by +-2 mV or a run stopped early, no figure"
+end
+
+* bisection, 8 steps to 16 uV
+let n = 0
+while n lt 8
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alter vstepsize dc = $mid
+  tran 0.2n $tstop
+  let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
+  let last = time[length(time)-1]
+  if last lt 799n
+    set ok = 0
+  end
+  let high = dec gt 0.5
+  if high
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy all
+  let n = n + 1
+end
+
+if $ok
+  let offset_mv = 1000*($lo + $hi)/2
+  print offset_mv
+end
+.endc
+.end

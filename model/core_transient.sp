@@ -1,0 +1,59 @@
+model core transients: one avalanche at the trimmed code, then the count threshold
+.param code=16
+.param excess=2
+
+vdd vdd 0 {vdd}
+xreferences vcm vth ibias 0 references
+
+* Counting state: CAL low and hysteresis on, after a 50 ns auto-zero that gives the
+* comparator's hold nodes their DC level
+vlow low 0 0
+vhigh high 0 {vdd}
+vaz az 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vcode0 code0 0 {vdd * (floor(code / 1) - 2 * floor(code / 2))}
+vcode1 code1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vcode2 code2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vcode3 code3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vcode4 code4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vtrigger trigger 0 pwl(0 0 100n 0 101n 1 103n 1 104n 0)
+xspad pad trigger 0 spad va={60 + excess}
+xcore pad vcm vth ibias code0 code1 code2 code3 code4 az low high low low out vdd 0 core
+xload out_load out vdd 0 sg13g2_buf_1
+
+.control
+save pad out trigger vth xcore.outa
+
+* isolated avalanche at the nominal excess bias
+tran 0.1n 1.2u
+set wr_singlescale
+set wr_vecnames
+wrdata avalanche.dat v(trigger) v(pad) v(xcore.outa) v(out) v(vth)
+destroy all
+
+* smallest pad step that counts
+set low = 0.05
+set high = 0.6
+set tripped = 0
+set quiet = 0
+repeat 8
+  let middle = ($low + $high) / 2
+  alterparam excess = $&middle
+  reset
+  tran 0.1n 300n
+  meas tran out_peak max v(out) from=100n to=300n
+  meas tran pad_peak max v(pad) from=100n to=300n
+  meas tran pad_rest find v(pad) at=95n
+  meas tran supply find v(vdd) at=95n
+  let pad_step = pad_peak - pad_rest
+  if out_peak > supply / 2
+    set high = "$&middle"
+    set tripped = "$&pad_step"
+  else
+    set low = "$&middle"
+    set quiet = "$&pad_step"
+  end
+  destroy all
+end
+echo "threshold $tripped $quiet"
+.endc
+.end

@@ -1,0 +1,119 @@
+// Counting testbench of the quench model: threshold shot, isolated avalanche, Poisson arrivals
+`timescale 1ns / 1ps
+
+module quench_tb;
+
+  logic       photon = 1'b0;
+  logic [4:0] code = 5'd16;
+  logic       az = 1'b0;
+  logic       cal = 1'b0;
+  logic       hyst = 1'b1;
+  logic       out;
+  real        pad, x, outa;
+
+  quench dut (.*);
+
+  string       parameters, waveform;
+  int          arrivals = 5000;
+  logic [4:0]  trim_code;
+  real         threshold_pad_v;
+  int unsigned seed = 1;
+  int          pulses;
+  logic        counting = 1'b0;
+  int          status;
+
+  always @(posedge out) if (counting) pulses++;
+
+  // 32-bit LCG, so the arrival train is the same in every simulator
+  function automatic real uniform();
+    seed = seed * 32'd1664525 + 32'd1013904223;
+    return (real'(seed) + 0.5) / 4294967296.0;
+  endfunction
+
+  task automatic fire();
+    photon = 1'b1;
+    #1 photon = 1'b0;
+  endtask
+
+  task automatic settle(input real microseconds);
+    #(microseconds * 1000.0);
+  endtask
+
+  task automatic peak_after_shot(output real highest);
+    highest = outa;
+    fire();
+    repeat (2000) begin
+      #0.5;
+      if (outa > highest) highest = outa;
+    end
+  endtask
+
+  task automatic count(input real rate_mcps);
+    real mean_ns, gap_ns;
+    settle(20.0);
+    mean_ns  = 1000.0 / rate_mcps;
+    pulses   = 0;
+    counting = 1'b1;
+    for (int i = 0; i < arrivals; i++) begin
+      fire();
+      gap_ns = -mean_ns * $ln(uniform());
+      #(gap_ns > 1.0 ? gap_ns - 1.0 : 0.0);
+    end
+    settle(2.0);
+    counting = 1'b0;
+    $display("count %0g %0d %0d", rate_mcps, arrivals, pulses);
+  endtask
+
+  initial begin
+    int  file;
+    real highest, excess_nominal, start;
+
+    if (!$value$plusargs("parameters=%s", parameters)
+        || !$value$plusargs("waveform=%s", waveform)
+        || !$value$plusargs("code=%d", trim_code)
+        || !$value$plusargs("threshold_pad=%f", threshold_pad_v)) begin
+      $display("quench_tb: needs +parameters= +waveform= +code= +threshold_pad=");
+      $fatal(1);
+    end
+    void'($value$plusargs("arrivals=%d", arrivals));
+    void'($value$plusargs("seed=%d", seed));
+    code = trim_code;
+
+    dut.load_parameters(parameters, status);
+    if (status != 0) $fatal(1);
+
+    // Threshold shot: an avalanche whose pad step is exactly the transistors' count
+    // threshold, and the OUTA peak that it gives becomes the model's threshold.
+    excess_nominal   = dut.excess_v;
+    dut.threshold_v  = 10.0;
+    dut.excess_v     = dut.pad_rest_v + threshold_pad_v + dut.hold_drop_v;
+    settle(1.0);
+    peak_after_shot(highest);
+    dut.threshold_v  = highest - dut.vcm_v;
+    dut.excess_v     = excess_nominal;
+    $display("threshold_outa %g", dut.threshold_v);
+    if (dut.threshold_v <= 0.0) $fatal(1);
+    settle(10.0);
+
+    // Isolated avalanche, written out for the same decay fit as the transistors
+    file = $fopen(waveform, "w");
+    if (file == 0) $fatal(1);
+    $fdisplay(file, "time v(outa) v(pad) v(out)");
+    start = $realtime;
+    fork
+      begin
+        #100 fire();
+      end
+      repeat (2400) begin
+        $fdisplay(file, "%.6e %.9e %.9e %0d", ($realtime - start) * 1e-9, outa, pad, out);
+        #0.5;
+      end
+    join
+    $fclose(file);
+
+    count(1.0);
+    count(2.0);
+    $finish;
+  end
+
+endmodule
