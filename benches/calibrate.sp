@@ -8,7 +8,8 @@ calibrate: trim search from reset, then the trimmed zero against the pad pole
 .param rqcd=1
 .param reset_after_us=-1
 .param phase_draw=aunif(1.5u, 1.5u)
-.param release={0.2u + (reset_after_us >= 0 ? reset_after_us * 1u : phase_draw)}
+.param reset_after={reset_after_us}
+.param release={0.2u + (reset_after >= 0 ? reset_after * 1u : phase_draw)}
 .param force=0
 .param forced_code=0
 

@@ -12,26 +12,33 @@ xwires D1 D2 HA HB OUT VSS comp_wires
 
 * bias
 xmbias IB IB VDD VDD sg13_lv_pmos w=8u l=1u          ; wide 10 uA diode keeps every tail out of triode at 1.08 V
-xmtail S IB VDD VDD sg13_lv_pmos w=8u l=1u m=40      ; 400 uA, gm of the main pair sets the count delay
+xmtail S IB VDD VDD sg13_lv_pmos w=8u l=1u m=70      ; 700 uA, gm of the main pair sets the count delay
 
 * main pair
-xm1 D1 INP S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
-xm2 D2 VTH S VDD sg13_lv_pmos w=220u l=0.5u ng=20   ; 110 um2 for 0.21 mV sigma
+xm1 MD1 INP S VDD sg13_lv_pmos w=440u l=0.25u ng=40 ; 110 um2 for 0.21 mV sigma, short for gm
+xm2 MD2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40 ; 110 um2 for 0.21 mV sigma, short for gm
+
+* cascodes
+* The cascodes keep the drain capacitance of the main pair off D1 and D2. Each sits
+* in its own well with the body on its source, so the main pair keeps some
+* drain-source voltage with the cascode gates at VSS.
+xc1 D1 VSS MD1 MD1 sg13_lv_pmos w=60u l=0.13u ng=8   ; wider compresses the main pair less but loads D1
+xc2 D2 VSS MD2 MD2 sg13_lv_pmos w=60u l=0.13u ng=8   ; matches xc1
 
 * loads
 * The load gates sit on the resistor midpoint, which makes the loads look inductive
 * in common mode. Larger resistors give a sharp resonance near 50 MHz.
-xm3 D1 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
-xm4 D2 CM VSS VSS sg13_lv_nmos w=40u l=1u ng=8      ; sinks 200 uA near 0.4 V
-xr1 D1 CM VSS rppd w=0.5u l=35u                      ; 18 kOhm, low enough to damp the common-mode loop
-xr2 D2 CM VSS rppd w=0.5u l=35u                      ; 18 kOhm, low enough to damp the common-mode loop
-xm5 D1 D2 VSS VSS sg13_lv_nmos w=2u l=1u             ; cancels part of the load conductance for a gain of 20 at ff_hot
-xm6 D2 D1 VSS VSS sg13_lv_nmos w=2u l=1u             ; cancels part of the load conductance for a gain of 20 at ff_hot
+xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
+xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
+xr1 D1 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
+xr2 D2 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
+xm5 D1 D2 VSS VSS sg13_lv_nmos w=3.5u l=1u           ; cancels part of the load conductance for a gain of 20 at ff_hot
+xm6 D2 D1 VSS VSS sg13_lv_nmos w=3.5u l=1u           ; cancels part of the load conductance for a gain of 20 at ff_hot
 
 * auxiliary pair
-xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=8     ; 80 uA covers gm times a 20 mV standing difference
-xma XA HA SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 85 mV at the holds per 15 mV at INP
-xmb XB HB SA SA sg13_lv_pmos w=64u l=1u ng=8         ; weak inversion, about 85 mV at the holds per 15 mV at INP
+xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=12    ; 120 uA keeps the AZ loop gain above 40 dB at ff_hot
+xma XA HA SA SA sg13_lv_pmos w=128u l=0.5u ng=16 ; wide and short for AZ loop gain
+xmb XB HB SA SA sg13_lv_pmos w=128u l=0.5u ng=16 ; wide and short for AZ loop gain
 
 * drain current steering
 * The steering switches run as cascodes with their gates at a rail, so XA and XB
@@ -42,7 +49,7 @@ xs3 D2 STEERB XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
 xs4 VSS STEER XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
 
 * hysteresis
-xmhyst SH IB VDD VDD sg13_lv_pmos w=4.8u l=1u        ; 6 uA into D2 is about 2 mV at INP
+xmhyst SH IB VDD VDD sg13_lv_pmos w=8u l=1u          ; 10 uA into D2 is about 2 mV at INP
 xshyst D2 HYSTB SH VDD sg13_lv_pmos w=0.5u l=0.13u   ; minimum switch
 .ends
 
@@ -105,16 +112,16 @@ xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
 
 * second stage
 * Trip point at zero differential input by the mirror ratio, not by the inverter.
-xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=1u             ; tenth of a load, 20 uA
+xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; short for a small load on D1, about 40 uA
 xmpa P2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; small gate for a fast mirror
 xmpb N2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; matches xmpa
-xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=1u             ; matches xma
+xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; matches xma
 
 * third stage
 * Copies of xmpa and xma make this stage trip where N2 equals P2, which is where
 * the inputs balance. The inverters after it only see a full logic swing.
 xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; copy of xmpa
-xms N3 CM VSS VSS sg13_lv_nmos w=4u l=1u             ; copy of xma at the common-mode level
+xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; copy of xma at the common-mode level
 
 * output inverters
 xi1p N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; small load on N3

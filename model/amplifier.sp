@@ -1,4 +1,4 @@
-model amplifier and comparator: closed-loop AC, large steps and hysteresis
+model amplifier and comparator: gain, step response, slew, clip and hysteresis
 vdd vdd 0 {vdd}
 xreferences vcm vth ibias 0 references
 vlow low 0 0
@@ -9,7 +9,9 @@ vhigh high 0 {vdd}
 vaz az 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 
 * amplifier loaded by the comparator and the wire to it
-vinput input_source 0 dc 0.15 ac 1 pwl(0 0.15 100n 0.15 101n 0.5 400n 0.5 401n 0.75 700n 0.75 701n 0 1u 0)
+* 20 mV step for the pole, then large steps for slew and clip
+vinput input_source 0 dc 0.15 ac 1 pwl(0 0.15 100n 0.15 100.2n 0.17 300n 0.17 300.2n 0.5
++ 600n 0.5 600.2n 0.75 900n 0.75 900.2n 0 1.2u 0)
 rinput input_source input 50
 xamp input outa vcm iba vdd 0 amp
 iba iba 0 10u
@@ -30,24 +32,32 @@ xbuffer buffer compout vdd 0 sg13g2_buf_2
 
 .control
 save outa ramp compout vth_ramp vdd
-ac dec 50 1k 10g
-let gain_db = vdb(outa)
-meas ac gain_low find gain_db at=10k
-let gain_target = gain_low - 3.0103
-meas ac bandwidth when gain_db=gain_target fall=1
-if bandwidth > 0
-  let amp_gain = 10 ^ (gain_low / 20)
-  let amp_tau = 1 / (2 * pi * bandwidth)
-  echo "amplifier gain $&amp_gain"
-  echo "amplifier tau $&amp_tau"
+
+* closed-loop gain
+ac dec 10 1k 1meg
+meas ac gain_low find vm(outa) at=10k
+if gain_low > 0
+  echo "amplifier gain $&gain_low"
 end
 destroy all
 
 tran 0.1n 2.2u
+
+* Pole from the 10 to 90 % rise of the small step, with the load comparator counting. An AC
+* analysis would see the comparator in auto-zero, the only state in which its operating point
+* converges at every corner, and that state loads OUTA differently.
+meas tran base find v(outa) at=95n
+meas tran top find v(outa) at=290n
+let low_level = base + 0.1 * (top - base)
+let high_level = base + 0.9 * (top - base)
+meas tran t_low when v(outa)=low_level rise=1 from=100n
+meas tran t_high when v(outa)=high_level rise=1 from=100n
+
+* slew, clip and the comparator's trips
 let slope = deriv(v(outa))
-meas tran slew max slope from=100n to=300n
-meas tran clip_high max v(outa) from=450n to=700n
-meas tran clip_low min v(outa) from=750n to=1u
+meas tran slew max slope from=300n to=500n
+meas tran clip_high max v(outa) from=650n to=900n
+meas tran clip_low min v(outa) from=950n to=1.2u
 meas tran supply find v(vdd) at=10n
 let half = supply / 2
 meas tran rise_time when v(compout)=half rise=1 from=200n
@@ -55,7 +65,9 @@ meas tran fall_time when v(compout)=half fall=1 from=1.2u
 meas tran rise_trip find v(ramp) at=rise_time
 meas tran fall_trip find v(ramp) at=fall_time
 meas tran reference find v(vth_ramp) at=1.1u
-if slew > 0 and clip_high > clip_low and rise_trip > fall_trip
+if t_high > t_low and slew > 0 and clip_high > clip_low and rise_trip > fall_trip
+  let amp_tau = (t_high - t_low) / ln(9)
+  echo "amplifier tau $&amp_tau"
   echo "amplifier slew $&slew"
   echo "amplifier clip_high $&clip_high"
   echo "amplifier clip_low $&clip_low"

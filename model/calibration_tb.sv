@@ -12,7 +12,6 @@ module calibration_tb;
   localparam realtime SAMPLE_EARLIEST  = 400.0;
   localparam realtime SAMPLE_LATEST    = 500.0;
   localparam real     ZERO_LIMIT       = 0.35;
-  localparam int      PHASES           = 30;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -137,7 +136,8 @@ module calibration_tb;
       fail($sformatf("done never rose, code %0d", code));
       return;
     end
-    if (done_time > DONE_LIMIT) fail($sformatf("done %.2f us after reset release", done_time / 1000.0));
+    if (done_time > DONE_LIMIT)
+      fail($sformatf("done %.2f us after reset release", done_time / 1000.0));
     if (done_time > worst_done) worst_done = done_time;
     if (decisions != 5) fail($sformatf("%0d decisions, expected 5", decisions));
     zero_error = (model.tau_z_ns[final_code] - tau_r_ns) / tau_r_ns;
@@ -152,6 +152,7 @@ module calibration_tb;
     string parameters;
     real   tau_r_low, tau_r_high;
     int    status;
+    int    phases = 30;
 
     if (!$value$plusargs("parameters=%s", parameters)
         || !$value$plusargs("tau_r_low=%f", tau_r_low)
@@ -159,11 +160,12 @@ module calibration_tb;
       $display("calibration_tb: needs +parameters= +tau_r_low= +tau_r_high= (ns)");
       $fatal(1);
     end
+    void'($value$plusargs("phases=%d", phases));
     model.load_parameters(parameters, status);
     if (status != 0) $fatal(1);
 
-    for (int phase = 0; phase < PHASES; phase++) run_case(tau_r_low, 0.7, phase);
-    for (int phase = 0; phase < PHASES; phase++) run_case(tau_r_high, 1.3, phase);
+    for (int phase = 0; phase < phases; phase++) run_case(tau_r_low, 0.7, phase);
+    for (int phase = 0; phase < phases; phase++) run_case(tau_r_high, 1.3, phase);
 
     $display("cases = %0d", cases);
     $display("zero_error_worst_pct = %.2f", 100.0 * worst_zero_error);

@@ -46,14 +46,14 @@ module quench (
   real hysteresis_v = 0.003;
   real delay_ns = 3.0;
 
-  logic avalanche;
-  logic arrival;
-  logic decision;
-  real  slow_part;
-  real  amp_state;
-  real  target_before;
-  real  stored_v;
-  real  pad_before;
+  logic       avalanche;
+  logic       arrival;
+  logic       decision;
+  logic [4:0] c = 5'd16;
+  real        slow_part;
+  real        target_before;
+  real        stored_v;
+  real        pad_before;
 
   initial begin
     for (int i = 0; i < 32; i++) begin
@@ -66,17 +66,16 @@ module quench (
   end
 
   task automatic reset_state();
-    pad        = pad_rest_v;
-    pad_before = pad_rest_v;
-    x          = vcm_v;
-    outa       = vcm_v;
-    amp_state  = vcm_v;
+    pad           = pad_rest_v;
+    pad_before    = pad_rest_v;
+    x             = vcm_v;
+    outa          = vcm_v;
     target_before = vcm_v;
-    stored_v   = vcm_v;
-    slow_part  = 0.0;
-    avalanche  = 1'b0;
-    arrival    = 1'b0;
-    decision   = 1'b0;
+    stored_v      = vcm_v;
+    slow_part     = 0.0;
+    avalanche     = 1'b0;
+    arrival       = 1'b0;
+    decision      = 1'b0;
   endtask
 
   // Icarus cannot case on a string, so the names go through an if chain.
@@ -160,8 +159,7 @@ module quench (
   end
 
   task automatic advance();
-    real        end_v, ratio, target, next, step_limit, trip_rise, trip_fall;
-    logic [4:0] c;
+    real end_v, ratio, target, next, step_limit, trip_rise, trip_fall;
 
     // Pad: the avalanche charges it toward the excess bias through RD and lets go once
     // its current falls to the hold current, so a pad that has not recovered gives a
@@ -180,23 +178,23 @@ module quench (
       pad = pad_rest_v + (pad - pad_rest_v) * $exp(-step_ns / tau_r_ns);
     end
 
-    // Network: K (1 + s tau_z) / (1 + s tau_p), split into its direct and lagging parts
-    c         = code;
+    // Network: K (1 + s tau_z) / (1 + s tau_p), split into its direct and lagging parts.
+    // An unknown code (logic not yet reset) keeps the last one, so no NaN gets into the state.
+    if (!$isunknown(code)) c = code;
     ratio     = tau_z_ns[c] / tau_p_ns[c];
     slow_part = lag(slow_part, pad_before - pad_rest_v, pad - pad_rest_v, tau_p_ns[c]);
     x         = vcm_v + division[c] * (ratio * (pad - pad_rest_v) + (1.0 - ratio) * slow_part);
 
     // Amplifier: gain and pole, then slew and clip
     target        = vcm_v + gain * (x - vcm_v);
-    next          = lag(amp_state, target_before, target, tau_amp_ns);
+    next          = lag(outa, target_before, target, tau_amp_ns);
     target_before = target;
     step_limit    = slew_v_per_ns * step_ns;
-    if (next > amp_state + step_limit) next = amp_state + step_limit;
-    if (next < amp_state - step_limit) next = amp_state - step_limit;
+    if (next > outa + step_limit) next = outa + step_limit;
+    if (next < outa - step_limit) next = outa - step_limit;
     if (next > clip_high_v) next = clip_high_v;
     if (next < clip_low_v) next = clip_low_v;
-    amp_state = next;
-    outa      = next;
+    outa = next;
 
     // Comparator: against VTH when counting, against the auto-zero sample when calibrating.
     // Hysteresis lowers the falling trip only.

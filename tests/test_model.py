@@ -2,12 +2,15 @@
 
 import math
 import os
+import shutil
+import subprocess
 import sys
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import model_fit  # noqa: E402
+import waves  # noqa: E402
 
 STEP = 0.5e-9
 START = 100e-9
@@ -65,13 +68,13 @@ def test_network_table_fails_on_a_missing_code():
 
 
 def test_network_table_fails_on_garbled_lines():
+    text = network_text(lambda code: 1e-6)
     with pytest.raises(model_fit.FitError):
-        model_fit.network_table(network_text(lambda code: 1e-6).replace("network 3 2.5E-08", "network 3 abc"))
+        model_fit.network_table(text.replace("network 3 2.5E-08", "network 3 abc"))
     with pytest.raises(model_fit.FitError):
-        model_fit.network_table(network_text(lambda code: 1e-6).replace("network 4 2.5E-08", "network 4 -2.5E-08"))
+        model_fit.network_table(text.replace("network 4 2.5E-08", "network 4 -2.5E-08"))
     with pytest.raises(model_fit.FitError):
-        short = "\n".join(line.rsplit(" ", 1)[0] for line in network_text(lambda code: 1e-6).splitlines())
-        model_fit.network_table(short)
+        model_fit.network_table("\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()))
     with pytest.raises(model_fit.FitError):
         model_fit.network_table("")
 
@@ -94,7 +97,8 @@ def test_compensating_code_does_not_depend_on_order():
 
 def test_named_figures_and_missing_ones():
     text = "amplifier gain 1.98\namplifier tau 1.0E-09\ncomparator rise_trip 0.1654\n"
-    assert model_fit.named_figures(text, "amplifier", ["gain", "tau"]) == {"gain": 1.98, "tau": 1e-9}
+    found = model_fit.named_figures(text, "amplifier", ["gain", "tau"])
+    assert found == {"gain": 1.98, "tau": 1e-9}
     with pytest.raises(model_fit.FitError, match="slew"):
         model_fit.named_figures(text, "amplifier", ["gain", "slew"])
     with pytest.raises(model_fit.FitError):
@@ -199,3 +203,98 @@ def test_calibration_results_need_every_case():
         model_fit.calibration_results(text.replace("failures = 2\n", ""), 60)
     with pytest.raises(model_fit.FitError):
         model_fit.calibration_results(text.replace("failures = 2", "failures = x"), 60)
+
+
+# the model itself, in Icarus
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+
+def run_model(tmp_path, zero_over_pad_pole, arrivals=20):
+    """Pad edge and amplifier made fast, so OUTA after an avalanche is the network alone."""
+    lines = ["tau_rise_ns 0.01", "tau_r_ns 1000", "tau_amp_ns 0.01", "slew_v_per_ns 100",
+             "clip_high_v 5", "clip_low_v -5", "pad_rest_v 0", "hysteresis_v 0.003",
+             "delay_ns 2"]
+    lines += [f"code {code} 25 {1000 * zero_over_pad_pole} 0.0015" for code in range(32)]
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text("\n".join(lines) + "\n")
+    image = tmp_path / "model.vvp"
+    sources = [os.path.join(ROOT, "model", name) for name in ("quench.sv", "quench_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
+    waveform = tmp_path / "outa.dat"
+    result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
+                             f"+waveform={waveform}", "+code=16", "+threshold_pad=0.1",
+                             f"+arrivals={arrivals}"], capture_output=True, text=True, check=True)
+    return result.stdout, waves.read_table(waveform)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_compensated_decay_is_the_fast_pole(tmp_path):
+    # With the zero on the pad pole, X/PAD for an exponential tail is one pole at tau_p.
+    text, table = run_model(tmp_path, 1.0)
+    tau = model_fit.decay_tau(table["time"], table["v(outa)"], START)
+    assert tau == pytest.approx(25e-9, rel=0.03)
+    shares = model_fit.counts(text)
+    assert set(shares) == {1.0, 2.0}
+    assert all(0 < share <= 100 for share in shares.values())
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_slow_zero_leaves_a_tail_below_the_baseline(tmp_path):
+    # A zero slower than the pad pole overshoots: OUTA crosses under its baseline.
+    _, table = run_model(tmp_path, 1.5)
+    after = [value for moment, value in zip(table["time"], table["v(outa)"]) if moment > 400e-9]
+    assert min(after) < 0.15 - 0.002
+    _, table = run_model(tmp_path, 0.6)
+    after = [value for moment, value in zip(table["time"], table["v(outa)"]) if moment > 400e-9]
+    assert min(after) > 0.15
+
+
+def run_calibration(tmp_path, tau_r_low, tau_r_high, phases=2):
+    # array from 0.6 to 1.6 us against a 1 us pad pole, with a tt-like amplifier
+    lines = ["tau_rise_ns 12", "tau_amp_ns 1.7", "slew_v_per_ns 0.3", "clip_high_v 1.18",
+             "clip_low_v 0.02", "pad_rest_v 0.0094", "hysteresis_v 0.003", "delay_ns 3"]
+    lines += [f"code {code} {25 + 0.1 * code} {600 + 1000 * code / 31} 0.00146"
+              for code in range(32)]
+    parameters = tmp_path / "parameters.txt"
+    parameters.write_text("\n".join(lines) + "\n")
+    image = tmp_path / "calibration.vvp"
+    sources = [os.path.join(ROOT, "rtl", "pzcal.sv")]
+    sources += [os.path.join(ROOT, "model", name) for name in ("quench.sv", "calibration_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
+                             f"+tau_r_low={tau_r_low}", f"+tau_r_high={tau_r_high}",
+                             f"+phases={phases}"], capture_output=True, text=True, check=True)
+    return model_fit.calibration_results(result.stdout, 2 * phases)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_calibration_trims_inside_the_array(tmp_path):
+    results = run_calibration(tmp_path, 700, 1300)
+    assert results["failures"] == 0
+    assert results["zero_error_worst_pct"] < 10
+    assert 15 < results["done_time_worst_us"] < 20
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_calibration_flags_a_pad_pole_outside_the_array(tmp_path):
+    # 3 us lies beyond code 31 (1.6 us) by far more than 35 %
+    results = run_calibration(tmp_path, 700, 3000)
+    assert results["failures"] >= 2
+    assert results["zero_error_worst_pct"] > 35
+
+
+def test_bench_fails_and_prints_nothing_outside_the_tool(monkeypatch, capsys):
+    import model_bench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.chdir(ROOT)
+    assert model_bench.main(["model_bench.py"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_refuses_an_unknown_argument(monkeypatch, capsys):
+    import model_bench
+    monkeypatch.chdir(ROOT)
+    assert model_bench.main(["model_bench.py", "--counting"]) != 0
+    assert capsys.readouterr().out == ""

@@ -1,7 +1,4 @@
-"""Model bench: block simulations at the corner, then the real-number model with their figures.
-
-Run from the project root by the sign-off tool, once per corner. Prints name = number lines.
-"""
+"""Model bench: transistor runs at one corner, then the real-number model on their figures."""
 
 import os
 import re
@@ -197,7 +194,11 @@ def parameter_file(work, figures):
     return path
 
 
-def main():
+def main(arguments):
+    logic_only = arguments[1:] == ["--logic"]
+    if arguments[1:] and not logic_only:
+        print("usage: model_bench.py [--logic]", file=sys.stderr)
+        return 2
     root = Path.cwd()
     if not (root / "model/quench.sv").is_file():
         print("model_bench: run from the project root", file=sys.stderr)
@@ -216,6 +217,17 @@ def main():
         printed.append(("tau_transistor_ns", figures["tau_transistor"] * 1e9))
 
         parameters = parameter_file(work, figures)
+
+        # The logic bench row takes only the calibration bench around the model.
+        if logic_only:
+            calibration = calibration_run(root, work, parameters, figures["table"][code])
+            printed = [("failures", calibration["failures"]),
+                       ("zero_error_worst_pct", calibration["zero_error_worst_pct"]),
+                       ("cal_time_worst_us", calibration["done_time_worst_us"])]
+            for name, value in printed:
+                print(f"{name} = {value:.6g}")
+            return 0
+
         text, waveform = model_run(root, work, parameters, code, figures["threshold_pad"])
         shares = model_fit.counts(text)
         if set(shares) != {1.0, 2.0}:
@@ -242,4 +254,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -16,6 +16,26 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Bias mirror output resistance about 0.5 MOhm at L 4 um.** Fixed with L 10 um, about 1 MOhm.
 
+## Comparator
+
+**Auxiliary tail in triode at ss_cold.** NMOS steering switches needed 0.6 V of gate drive at -20 C and 1.08 V, and the auxiliary gates sat too high for the tail. The steering switches became PMOS cascodes with their gates at a rail, which also holds the auxiliary drains at one level in both states, so the steering kicks nothing onto the holds. The hold reference became 5 uA through 64 kOhm of rppd, about 0.32 V at every corner.
+
+**Several mV of systematic offset in the auto-zero stage.** Its output rested far from the level of its mirror diode. Fixed with a PMOS-input stage on an NMOS mirror, a reference near the mirror level, and the auxiliary polarity reversed so that hold A sits above the reference.
+
+**Auto-zero loop gain of only 36 to 45 dB.** Single long NMOS devices have a poor output resistance at low drain voltage. Fixed with the raised hold level and a stacked NMOS mirror, now 47 to 52 dB.
+
+**0.3 mV of systematic decision offset.** The second stage's gain of about 25 left the decision at the inverter's trip point, which is finding R1 of the design review again. Fixed with a third stage, copied from the mirror, that trips where both of its inputs are equal. The nominal offset is now 0.04 to 0.06 mV, at a cost of about 0.4 ns.
+
+**Common-mode resonance of the first stage near 50 MHz.** With 47 kOhm common-mode sense resistors, the load gates looked inductive and the response peaked six times over its low-frequency gain. Fixed with 18 kOhm sense resistors and a wider cross-coupled pair to recover the gain.
+
+**First-stage gain of 13 to 16 at ff_hot.** The auxiliary pair was in triode, and the main pair had little drain voltage with its bulk on its source. Fixed with the main pair's bulk on VDD and long, wide auxiliary devices.
+
+**Count delay of 3 ns against the 2 ns budget.** The first stage rests at its gain times the 10 mV threshold difference and must slew back before the second stage trips. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but no transistor clamp kept the gain. The timing row is on the pending list.
+
+## Whole circuit
+
+**The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. The sign-off options now carry `rshunt=1e12`, a shunt of 1 TOhm on every node, which droops a 1 pF hold by under 1 uV in a 3 us cycle.
+
 ## Benches
 
 **Network bench gave an attenuation of 8e-4.** All four test circuits of the deck shared one VCM node behind 50 Ohm, and the 1 A test current into the pad of one circuit drove the shared VCM by volts. Fixed by giving every circuit its own VCM resistor and scaling the test sources to realistic levels.

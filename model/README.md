@@ -1,0 +1,66 @@
+# quench real-number model
+
+`quench.sv` models the path from the sense pad to OUT in SystemVerilog reals, stepped every 0.5 ns with exact exponential updates. Each block is its equation from the architecture, and every number in it comes from transistor simulations that the model bench makes at the same corner just before it runs the model.
+
+## Blocks
+
+The pad rests at `pad_rest_v` (a few mV, set by RQ against RZ + RP) and recharges toward it with the loaded pad pole `tau_r`. An arrival starts an avalanche that charges the pad toward the 2 V excess bias with the time constant `tau_rise` (RD times the loaded pad capacitance) and stops once the pad is 0.1 V short of it, where the avalanche current falls to the 100 uA hold current. So an arrival on a pad that has not recovered gives a smaller step, and an arrival during an avalanche is lost.
+
+The network is `X/PAD = K (1 + s tau_z)/(1 + s tau_p)`, which we split into a direct part `K tau_z/tau_p` and a part lagging through `tau_p`. `tau_p`, `tau_z` and `K` are held per code, so the zero follows CODE when the calibration logic drives it.
+
+The amplifier is its closed-loop gain and one pole, followed by a slew limit and a clip at both ends. The comparator trips when OUTA rises above VCM plus its threshold and, with HYST high, falls only below the threshold minus the hysteresis. With CAL high it compares OUTA against the OUTA level it stored while AZ was high, with no hysteresis. OUT follows the decision after a fixed delay.
+
+## Parameters
+
+The bench reads these from its three decks and writes them to `model_parameters.txt` in the run folder.
+
+| Parameter | Source |
+|---|---|
+| `tau_p_ns`, `tau_z_ns`, `division` per code | AC of `pzc` with its loads, every code (`network_sweep.sp`) |
+| `tau_r_ns` | AC of the nominal SPAD with the network on the pad, at the trimmed code (`network_sweep.sp`) |
+| `gain` | closed-loop AC of `amp` loaded by `comp` (`amplifier.sp`) |
+| `tau_amp_ns` | 10 to 90 % rise of a 20 mV input step on the same amplifier, divided by ln 9 |
+| `slew_v_per_ns`, `clip_high_v`, `clip_low_v` | large input steps on the same amplifier |
+| `hysteresis_v` | rising and falling trips of `comp` on a slow triangle (`amplifier.sp`) |
+| `pad_rest_v`, `tau_rise_ns` | one avalanche on the core at the trimmed code (`core_transient.sp`) |
+| `delay_ns` | same run, from OUTA crossing the rising trip to OUT at half the supply |
+| count threshold | bisection of the avalanche size on the core at the trimmed code (`core_transient.sp`) |
+
+We take the amplifier pole from a step rather than from the AC bandwidth. The load comparator must sit in auto-zero for its operating point to converge at ss_cold, and in that state it loads OUTA enough to halve the bandwidth, while during counting it is out of auto-zero.
+
+The trimmed code is the one whose `tau_z` lies nearest `tau_r`. The count threshold is measured at the pad, and the testbench turns it into an OUTA threshold by firing one avalanche of exactly that size through the model and taking the OUTA peak. The model then counts the same smallest avalanche that the transistors do.
+
+## Testbenches
+
+`quench_tb.sv` fires the threshold shot, then one isolated avalanche whose OUTA it writes out, then 5000 Poisson arrivals at 1 Mcps and 5000 at 2 Mcps from a fixed-seed generator. The compensated recovery time constant is the decay of OUTA from 80 % to 20 % of its peak, fitted on a log scale. We fit the transistor OUTA and the model OUTA with the same code (`tools/model_fit.py`).
+
+`calibration_tb.sv` closes `rtl/pzcal.sv` around the model: OUT drives `cmp`, and `code`, `az`, `cal` and `hyst` drive the model. Avalanches come every 3 us, and reset is released at each of the 30 phases 100 ns apart over that period, once with `tau_r` for RQ CD 0.7 and once for 1.3 (both from the network AC). Each case must meet the limits below.
+
+| Check | Limit |
+|---|---|
+| trimmed zero against the pad pole | within 35 % |
+| reset release to `done` | 20 us |
+| cmp sample after the comparator edge | 400 to 500 ns |
+
+The decision at the clock edge where `cal` falls uses the `cmp` sample taken two clock edges earlier, because of the two-flop synchroniser, and the bench checks that sample time.
+
+## Running
+
+The `model` bench runs `python3 tools/model_bench.py` from the project root through the sign-off tool, once per corner:
+
+```
+signoff sim signoff/quench.toml model --corner ss_cold
+```
+
+It needs ngspice, Verilator (for the counting run) and Icarus (for the calibration testbench), and takes about 2.5 minutes per corner on one core, most of it in the core transients. It prints:
+
+| Figure | Meaning |
+|---|---|
+| `count_1m_pct`, `count_2m_pct` | output pulses over arrivals at 1 and 2 Mcps |
+| `tau_error_pct` | model against transistor recovery time constant |
+| `tau_model_ns`, `tau_transistor_ns` | the two time constants |
+| `code`, `threshold_pad_mv` | trimmed code and count threshold at the pad |
+| `logic_failures` | failed checks of the calibration testbench |
+| `logic_zero_error_pct`, `logic_cal_time_us` | its worst zero error and worst time to `done` |
+
+A block simulation that fails or prints a garbled figure stops the bench with a non-zero exit, and the figures that depend on it are not printed.
