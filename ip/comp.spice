@@ -15,14 +15,14 @@ xmbias IB IB VDD VDD sg13_lv_pmos w=8u l=1u          ; wide 10 uA diode keeps ev
 xmtail S IB VDD VDD sg13_lv_pmos w=8u l=1u m=70      ; 700 uA, gm of the main pair sets the count delay
 
 * main pair
-xm1 MD1 INP S VDD sg13_lv_pmos w=440u l=0.25u ng=40 ; 110 um2 for 0.21 mV sigma, short for gm
-xm2 MD2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40 ; 110 um2 for 0.21 mV sigma, short for gm
+xm1 MD1 INP S VDD sg13_lv_pmos w=440u l=0.25u ng=40  ; 110 um2 for 0.21 mV sigma, short for gm
+xm2 MD2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40  ; 110 um2 for 0.21 mV sigma, short for gm
 
 * cascodes
 * The cascodes keep the drain capacitance of the main pair off D1 and D2. Each sits
 * in its own well with the body on its source, so the main pair keeps some
 * drain-source voltage with the cascode gates at VSS.
-xc1 D1 VSS MD1 MD1 sg13_lv_pmos w=60u l=0.13u ng=8   ; wider compresses the main pair less but loads D1
+xc1 D1 VSS MD1 MD1 sg13_lv_pmos w=60u l=0.13u ng=8   ; 60 um trades gain at ff_hot against load on D1
 xc2 D2 VSS MD2 MD2 sg13_lv_pmos w=60u l=0.13u ng=8   ; matches xc1
 
 * loads
@@ -32,18 +32,18 @@ xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
 xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
 xr1 D1 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 xr2 D2 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
-xm5 D1 D2 VSS VSS sg13_lv_nmos w=3.5u l=1u           ; cancels part of the load conductance for a gain of 20 at ff_hot
-xm6 D2 D1 VSS VSS sg13_lv_nmos w=3.5u l=1u           ; cancels part of the load conductance for a gain of 20 at ff_hot
+xm5 D1 D2 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
+xm6 D2 D1 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
 
 * auxiliary pair
 xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=12    ; 120 uA keeps the AZ loop gain above 40 dB at ff_hot
-xma XA HA SA SA sg13_lv_pmos w=128u l=0.5u ng=16 ; wide and short for AZ loop gain
-xmb XB HB SA SA sg13_lv_pmos w=128u l=0.5u ng=16 ; wide and short for AZ loop gain
+xma XA HA SA SA sg13_lv_pmos w=128u l=0.5u ng=16     ; wide and short for AZ loop gain
+xmb XB HB SA SA sg13_lv_pmos w=128u l=0.5u ng=16     ; wide and short for AZ loop gain
 
 * drain current steering
 * The steering switches run as cascodes with their gates at a rail, so XA and XB
 * stay at the same level in both states and the aux drains kick nothing onto the holds.
-xs1 D1 STEERB XA XA sg13_lv_pmos w=8u l=0.13u        ; cascode at 80 uA with 0.15 V left for the aux pair
+xs1 D1 STEERB XA XA sg13_lv_pmos w=8u l=0.13u        ; cascode for the 120 uA aux tail
 xs2 VSS STEER XA XA sg13_lv_pmos w=8u l=0.13u        ; matches xs1
 xs3 D2 STEERB XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
 xs4 VSS STEER XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
@@ -112,7 +112,7 @@ xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
 
 * second stage
 * Trip point at zero differential input by the mirror ratio, not by the inverter.
-xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; short for a small load on D1, about 40 uA
+xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; short for a small load on D1, about 25 uA
 xmpa P2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; small gate for a fast mirror
 xmpb N2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; matches xmpa
 xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; matches xma
@@ -125,8 +125,8 @@ xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; copy of xma at the common
 
 * output inverters
 xi1p N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; small load on N3
-xi1n N4 N3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u       ; small load on N3
-xi2p OUT N4 VDD VDD sg13_lv_pmos w=2u l=0.13u        ; drives the output
+xi1n N4 N3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u       ; strong pull-down for the counting edge
+xi2p OUT N4 VDD VDD sg13_lv_pmos w=3u l=0.13u        ; strong pull-up for the counting edge
 xi2n OUT N4 VSS VSS sg13_lv_nmos w=1u l=0.13u        ; drives the output
 
 * hysteresis enable

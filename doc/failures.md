@@ -30,7 +30,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **First-stage gain of 13 to 16 at ff_hot.** The auxiliary pair was in triode, and the main pair had little drain voltage with its bulk on its source. Fixed with the main pair's bulk on VDD and long, wide auxiliary devices.
 
-**Count delay of 3 ns against the 2 ns budget.** The first stage rests at its gain times the 10 mV threshold difference and must slew back before the second stage trips. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but no transistor clamp kept the gain. The timing row is on the pending list.
+**Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way, and their ramp delays are kept with the timing row on the pending list.
 
 ## Whole circuit
 
