@@ -1,5 +1,5 @@
 * Bench references: VCM through 50 Ohm, VTH through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm
-.subckt references VCM VTH IBIAS VSS vcm=0.15 vth_offset=10.5m
+.subckt references VCM VTH IBIAS VSS vcm=0.15 vth_offset=11.3m
 vcm_source vcm_source VSS {vcm}
 rcm vcm_source VCM 50
 vth_source vth_source VSS {vcm + vth_offset}

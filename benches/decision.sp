@@ -26,8 +26,8 @@ vhigh high 0 {vdd}
 xpzc pad x vcm low low low low high vdd 0 pzc
 xamp x inp vcm iba vdd 0 amp
 
-* threshold, 10.5 mV above the baseline through 1 kOhm
-vvth vth_src 0 0.1605
+* threshold, 11.3 mV above the baseline through 1 kOhm
+vvth vth_src 0 0.1613
 rvth vth_src vth 1k
 
 * logic inputs through kit buffers
