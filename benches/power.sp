@@ -12,7 +12,9 @@ vlow low 0 0
 vhigh high 0 {vdd}
 vtrigger trigger 0 0
 xspad pad trigger 0 spad
-xcore pad vcm vth ibias low low low low high low low high low low out vdd 0 core
+* The comparator is auto-zeroed for the first 50 ns, as at power-up, so that its holds start defined.
+vaz az 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+xcore pad vcm vth ibias low low low low high az low high low low out vdd 0 core
 xload out_load out vdd_bench 0 sg13g2_buf_1
 
 .control

@@ -9,12 +9,14 @@ threshold: smallest avalanche pad step that counts, at mid code with CAL low
 vdd vdd 0 {vdd}
 xreferences vcm vth ibias 0 references
 
-* counting state: code 16, no auto-zero, CAL low, hysteresis on
+* counting state: code 16, CAL low, hysteresis on
 vlow low 0 0
 vhigh high 0 {vdd}
 vtrigger trigger 0 pwl(0 0 100n 0 101n 1 103n 1 104n 0)
 xspad pad trigger 0 spad va={60 + excess}
-xcore pad vcm vth ibias low low low low high low low high low low out vdd 0 core
+* The comparator is auto-zeroed for the first 50 ns, as at power-up, so that its holds start defined.
+vaz az 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+xcore pad vcm vth ibias low low low low high az low high low low out vdd 0 core
 xload out_load out vdd 0 sg13g2_buf_1
 
 .control

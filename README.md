@@ -39,7 +39,46 @@ impedances (`sources.spice`), and the logic with its clock and reset (`logic.spi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run of this design, `signoff run signoff/quench.toml`
+on 2026-12-22 (CI's command, in a clean clone), read from its `report.json` and run folders.
+Every figure is from the schematic with estimated wire loads unless it says model; no layout is
+drawn yet, so rows that the specification judges on the extracted core are shown on the
+schematic. The worst corner is given, with mismatch where the row asks for it.
+
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | schematic, `frontend` |
+| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner | schematic, `frontend` |
+| Pairs, test charges 200 ns apart | under 5 % | 0.11 % (ss_cold) | schematic, `frontend` |
+| Stretch: pairs at 100 ns | 2 pulses, under 5 % | 2 pulses, 4.4 % (ss_cold) | schematic, `frontend` |
+| Timing, avalanche to output edge | under 6 ns | 5.96 ns (ss_cold), 5.12 ns (tt) | schematic, `frontend` |
+| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 14.8 % worst (ss_cold, RQ CD 0.7) | schematic with mismatch, `calibrate` |
+| Calibration time | under 20 us | 17.1 us worst | schematic with mismatch, `calibrate` |
+| Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 2.5 %, 18.6 us (tt) | schematic, `calibrate` |
+| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.64 to +0.61 mV (ff_hot) | schematic with mismatch, `decision` |
+| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 79.3 to 123.7 mV (ss_cold) | schematic with mismatch, `threshold` |
+| Power at 1.2 V, 27 C, tt | under 3.5 mA | 1.56 mA | schematic, `power` |
+| Fast pole at codes 0 and 31 | 20 to 35 ns | 20.7 ns (ff_hot) to 33.9 ns (ss_cold) | schematic, `network` |
+| Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.60 (ss_cold), 1.47 (ff_hot) | schematic, `network` |
+| Attenuation at code 16 | 10 to 14 | 11.9 | schematic, `network` |
+| Stability, amplifier and auto-zero loops | at least 45 deg | 55.3 deg (ff_hot) | schematic, `stability` |
+| Counting at 1 Mcps | at least 75 % | 89.3 % (ss_cold) | model, `model` |
+| Stretch: counting at 2 Mcps | at least 70 % | 78.6 % (ss_cold) | model, `model` |
+| Model against transistors, compensated recovery | within 15 % | 2.3 % (ff_hot) | model and schematic, `model` |
+| Logic bench around the model, reset test, sequence | 0 | 0, 0, 0 | `logic` |
+| Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.46, 0.28, 9.78, 0.12 ns | `flow` |
+
+Two project rows are not met and stand on the pending list. The decision residual reaches
+0.64 mV at 3 sigma against the 0.35 mV that the calibration is designed to, and the noise at
+the decision is about 0.9 mV at 3 sigma (an estimate from `.noise`) against 0.3 mV. The
+calibration row still closes with room, because the worst zero error is 14.8 %.
+
+![Calibration from reset, then a burst, at tt](doc/frontend_tt.png)
+
+The plot is drawn by `tools/plot_frontend.py` from the table that the `frontend` bench writes
+(schematic, tt). The trim code ends at 9 and every avalanche of the burst gives one pulse;
+the extra pulses before `done` are the comparator's response to auto-zero and CAL, which the
+logic ignores.
 
 ## Running
 
@@ -60,4 +99,6 @@ make test    # unit tests, logic tests, then signoff run on every configuration,
 `signoff sim signoff/quench.toml BENCH --corner tt`.
 
 The design review of the plan, with the test that covers each finding, is in
-`doc/design_review.rst`, and the failures met while designing are in `doc/failures.md`.
+`doc/design_review.rst`, the failures met while designing are in `doc/failures.md`, and the
+runs at the crossings of the corner ranges are in `doc/crossings.md`. The model is described in
+`model/README.md`.

@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 ## Whole circuit
 
-**The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. The sign-off options now carry `rshunt=1e12`, a shunt of 1 TOhm on every node, which droops a 1 pF hold by under 1 uV in a 3 us cycle.
+**The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. A shunt of 1 TOhm on every node (`rshunt=1e12`) cured the nominal runs, but under mismatch 9 of 60 threshold runs and 1 of 30 calibration runs at ss_cold still failed. The threshold and power benches now auto-zero the comparator for the first 50 ns, as at power-up, so that the holds start defined, and the sign-off options carry `rshunt=1e10`, which the failing samples all passed. A 10 GOhm shunt droops a 1 pF hold at 0.32 V by about 32 uV/us, equally on both holds, which the auxiliary pair rejects as common mode.
 
 ## Benches
 
