@@ -63,4 +63,6 @@ It needs ngspice, Verilator (for the counting run) and Icarus (for the calibrati
 | `logic_failures` | failed checks of the calibration testbench |
 | `logic_zero_error_pct`, `logic_cal_time_us` | its worst zero error and worst time to `done` |
 
+With `--logic` the command runs only the calibration testbench after the block runs and prints `failures`, `zero_error_worst_pct` and `cal_time_worst_us`. The `logic` bench uses it at tt for the logic bench row.
+
 A block simulation that fails or prints a garbled figure stops the bench with a non-zero exit, and the figures that depend on it are not printed.
