@@ -52,12 +52,12 @@ schematic. The worst corner is given, with mismatch where the row asks for it.
 | Pairs, test charges 200 ns apart | under 5 % | 0.11 % (ss_cold) | schematic, `frontend` |
 | Stretch: pairs at 100 ns | 2 pulses, under 5 % | 2 pulses, 4.4 % (ss_cold) | schematic, `frontend` |
 | Timing, avalanche to output edge | under 6 ns | 5.96 ns (ss_cold), 5.12 ns (tt) | schematic, `frontend` |
-| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 14.8 % worst (ss_cold, RQ CD 0.7) | schematic with mismatch, `calibrate` |
+| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 14.5 % worst (ss_cold, RQ CD 0.7) | schematic with mismatch, `calibrate` |
 | Calibration time | under 20 us | 17.1 us worst | schematic with mismatch, `calibrate` |
-| Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 2.5 %, 18.6 us (tt) | schematic, `calibrate` |
+| Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 2.4 %, 18.6 us (tt) | schematic, `calibrate` |
 | Decision, 20 samples | within 1.2 mV, 3 sigma | -0.64 to +0.61 mV (ff_hot) | schematic with mismatch, `decision` |
 | Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 79.3 to 123.7 mV (ss_cold) | schematic with mismatch, `threshold` |
-| Power at 1.2 V, 27 C, tt | under 3.5 mA | 1.56 mA | schematic, `power` |
+| Power at 1.2 V, 27 C, tt | under 3.5 mA | 1.66 mA | schematic, `power` |
 | Fast pole at codes 0 and 31 | 20 to 35 ns | 20.7 ns (ff_hot) to 33.9 ns (ss_cold) | schematic, `network` |
 | Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.60 (ss_cold), 1.47 (ff_hot) | schematic, `network` |
 | Attenuation at code 16 | 10 to 14 | 11.9 | schematic, `network` |
@@ -71,7 +71,7 @@ schematic. The worst corner is given, with mismatch where the row asks for it.
 Two project rows are not met and stand on the pending list. The decision residual reaches
 0.64 mV at 3 sigma against the 0.35 mV that the calibration is designed to, and the noise at
 the decision is about 0.9 mV at 3 sigma (an estimate from `.noise`) against 0.3 mV. The
-calibration row still closes with room, because the worst zero error is 14.8 %.
+calibration row still closes with room, because the worst zero error is 14.5 %.
 
 ![Calibration from reset, then a burst, at tt](doc/frontend_tt.png)
 
