@@ -33,16 +33,7 @@ module calibration_tb;
       .outa  (outa)
   );
 
-  pzcal logic_under_test (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .code (code),
-      .az   (az),
-      .cal  (cal),
-      .hyst (hyst),
-      .done (done)
-  );
+  pzcal logic_under_test (.*);
 
   // Rising edges at 50 ns + k * 100 ns
   always #(CLOCK_PERIOD / 2) clk = ~clk;

@@ -97,6 +97,16 @@ def _log_slope(points):
     return sum((t - mean_t) * (y - mean_y) for t, y in points) / spread
 
 
+def _pulse(time, values, start):
+    """Baseline before start, the indices from start on, the index of the peak and its height."""
+    rest = baseline(time, values, start)
+    after = [index for index, moment in enumerate(time) if moment >= start]
+    if not after:
+        raise FitError("no samples after the avalanche")
+    top = max(after, key=lambda index: values[index])
+    return rest, after, top, values[top] - rest
+
+
 def decay_tau(time, values, start, high=0.8, low=0.2):
     """Time constant of the return to baseline after the peak that follows start.
 
@@ -106,12 +116,7 @@ def decay_tau(time, values, start, high=0.8, low=0.2):
     """
     if len(time) != len(values):
         raise FitError("time and values differ in length")
-    rest = baseline(time, values, start)
-    after = [index for index, moment in enumerate(time) if moment >= start]
-    if not after:
-        raise FitError("no samples after the avalanche")
-    top = max(after, key=lambda index: values[index])
-    height = values[top] - rest
+    rest, _, top, height = _pulse(time, values, start)
     if height <= 0:
         raise FitError("no pulse above the baseline")
     points = []
@@ -136,12 +141,7 @@ def rise_tau(time, pad, start, asymptote, low=0.1, high=0.9):
 
     Fits log(asymptote - pad) over the samples between low and high of the step to the peak.
     """
-    rest = baseline(time, pad, start)
-    after = [index for index, moment in enumerate(time) if moment >= start]
-    if not after:
-        raise FitError("no samples after the avalanche")
-    top = max(after, key=lambda index: pad[index])
-    height = pad[top] - rest
+    rest, after, top, height = _pulse(time, pad, start)
     if height <= 0 or pad[top] >= asymptote:
         raise FitError("the pad step does not lie below its asymptote")
     points = []

@@ -10,16 +10,7 @@ module pzcal_reset_tb;
   logic [4:0] code;
   logic       az, cal, hyst, done;
 
-  pzcal dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .code (code),
-      .az   (az),
-      .cal  (cal),
-      .hyst (hyst),
-      .done (done)
-  );
+  pzcal dut (.*);
 
   always #50 clk = ~clk;
 

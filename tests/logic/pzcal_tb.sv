@@ -15,16 +15,7 @@ module pzcal_tb;
   logic [4:0] code;
   logic       az, cal, hyst, done;
 
-  pzcal dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .code (code),
-      .az   (az),
-      .cal  (cal),
-      .hyst (hyst),
-      .done (done)
-  );
+  pzcal dut (.*);
 
   // Rising edges at 50 ns + k * 100 ns
   always #(CLOCK_PERIOD / 2) clk = ~clk;

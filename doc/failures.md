@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that the design or bench now carries.
+Each entry is a failure met while designing, with its cause and the fix that the design or bench now carries. The figures in these notes come from plain ngspice runs of the schematic while designing, nominal unless mismatch is named, at the corner given; they are not sign-off figures, which are in the README.
 
 ## Amplifier
 
@@ -42,7 +42,23 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Calibrate bench lost its transient figures.** After the AC run that follows the trim search, ngspice makes the AC plot current, so the vectors measured in the transient were no longer found. Fixed by printing the transient figures before the AC run and reading the done flag as `tran1.finished`.
 
+**The calibrate bench was refused by the sign-off tool** because the parameter of the reset-phase row appeared only deep inside a ternary expression, where the tool does not see it used. The deck now takes `reset_after={reset_after_us}` in a line of its own.
+
 **A behavioural comparator stopped the frontend transient with 'timestep too small'.** Its tanh gain of 1e4 switched faster than the solver could follow. It served only to try the system before the comparator existed, and was replaced there by a softer gain and an output RC.
+
+## Model
+
+**The comparator ramp in the model bench read a false trip at ff_hot**, a rising trip below VTH. Large amplifier steps kicked the shared VTH through the gates of the load comparator. The ramp comparator got references of its own.
+
+**The model's amplifier deck failed its operating point at ss_cold.** With AZ low the comparator holds have no DC path. Both comparators in the model's decks are auto-zeroed for the first 50 ns.
+
+**The amplifier pole from AC depended on the comparator state.** With the load comparator in auto-zero the pole was 2.16 ns at tt, against 0.89 ns with AZ low. The model takes the pole from a step response with the comparator counting instead.
+
+**Model parameters silently kept their defaults in Icarus**, which cannot take a `case` on a string. The parameter reader uses an if chain and reports unknown names.
+
+**An unknown code from pzcal before reset put NaN into the model's network state.** The model keeps its last known code while CODE is unknown.
+
+**The calibration testbench counted pzcal's first CAL transition at reset as a decision.** Checks run only between reset release and `done`.
 
 ## Logic
 
