@@ -17,9 +17,14 @@ def pulse(times, start, width, high):
     return [high if any(begin <= moment < begin + width for begin in start) else 0.0 for moment in times]
 
 
-def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6):
+def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6, trip=2e-9):
+    """OUTA steps past VTH trip seconds after each trigger and falls back 60 ns later."""
     times = [index * STEP for index in range(int(stop / STEP))]
     outa = [0.15] * len(times)
+    for begin in triggers:
+        for index, moment in enumerate(times):
+            if begin + trip <= moment < begin + 60e-9:
+                outa[index] = 0.45
     for begin, height in zip(charges, peaks):
         for index, moment in enumerate(times):
             if begin <= moment < begin + 60e-9:
@@ -32,6 +37,7 @@ def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6):
         "v(t0)": pulse(times, charges[:1], 1e-6, VDD),
         "v(t1)": pulse(times, charges[1:2], 1e-6, VDD),
         "v(xcore.outa)": outa,
+        "v(vth)": [0.1613] * len(times),
     }
 
 
@@ -130,3 +136,43 @@ def test_first_charge_peak_stops_at_the_second():
     charges = (7.0e-6, 7.1e-6)
     figures = frontend.measure(table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], charges=charges, peaks=(0.050, 0.060)), VDD)
     assert figures["charge_100_pct"] == pytest.approx(20.0, rel=0.02)
+
+
+def test_late_output_sets_the_delay():
+    triggers = [2.0e-6, 2.2e-6, 4.0e-6, 4.1e-6, 6.0e-6, 8.0e-6]
+    outputs = [moment + 4e-9 for moment in triggers[:5]] + [8.0e-6 + 150e-9]
+    figures = frontend.measure(table(triggers, outputs), VDD)
+    assert figures["errors"] == 0
+    assert figures["delay_ns"] == pytest.approx(150.0, abs=1.0)
+
+
+def test_isolated_avalanche_without_output_is_an_error():
+    triggers = [2.0e-6, 2.2e-6, 4.0e-6, 4.1e-6, 6.0e-6, 8.0e-6]
+    outputs = [moment + 4e-9 for moment in triggers[:5]]
+    figures = frontend.measure(table(triggers, outputs), VDD)
+    assert figures["errors"] == 1
+    assert figures["delay_ns"] == pytest.approx(4.0, abs=0.6)
+
+
+@pytest.mark.parametrize("trips", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_delay_split_belongs_to_the_worst_avalanche(trips):
+    triggers = [2.0e-6, 2.2e-6, 4.0e-6, 4.1e-6, 6.0e-6, 7.5e-6]
+    slow = 6.0e-6 if trips[0] > trips[1] else 7.5e-6
+    outputs = [moment + (7e-9 if moment == slow else 4e-9) for moment in triggers]
+    data = table(triggers, outputs, trip=min(trips))
+    time, outa = data["time"], data["v(xcore.outa)"]
+    for index, moment in enumerate(time):
+        if slow + min(trips) <= moment < slow + max(trips):
+            outa[index] = 0.15
+    figures = frontend.measure(data, VDD)
+    assert figures["delay_ns"] == pytest.approx(7.0, abs=0.6)
+    assert figures["delay_amplifier_ns"] == pytest.approx(max(trips) * 1e9, abs=0.6)
+    assert figures["delay_comparator_ns"] == pytest.approx(7.0 - max(trips) * 1e9, abs=0.6)
+    assert figures["delay_worst_spacing_us"] == pytest.approx(1.9 if slow == 6.0e-6 else 1.5, abs=0.01)
+
+
+def test_output_without_amplifier_crossing_fails():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
+    data["v(vth)"] = [1.0] * len(data["time"])
+    with pytest.raises(waves.WaveError):
+        frontend.measure(data, VDD)

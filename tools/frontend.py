@@ -56,18 +56,37 @@ def measure(table, vdd):
     errors += sum(done[0] < moment < burst[0] for moment in outputs)
     figures["errors"] = errors
 
-    # trigger to output edge, on avalanches with a recovered pad
-    delays = []
-    for index, start in enumerate(burst):
-        if index == 0 or start - burst[index - 1] >= ISOLATED:
-            following = [moment for moment in outputs if moment >= start]
-            if following and following[0] - start < 100e-9:
-                delays.append(following[0] - start)
-    if delays:
-        figures["delay_ns"] = max(delays) * 1e9
+    # Trigger to output edge on every avalanche with a recovered pad, split where OUTA
+    # crosses VTH. A late output is measured however late it is, and a missing one is
+    # already an error above.
+    outa = waves.column(table, "v(xcore.outa)")
+    vth = waves.column(table, "v(vth)")
+    above = [amplifier - threshold for amplifier, threshold in zip(outa, vth)]
+    trips = waves.crossings(time, above, 0.0)
+    worst = None
+    for start, stop in zip(burst, ends):
+        position = triggers.index(start)
+        spacing = start - triggers[position - 1] if position else None
+        if spacing is not None and spacing < ISOLATED - PAIR_TOLERANCE:
+            continue
+        following = [moment for moment in outputs if start <= moment < stop]
+        if not following:
+            continue
+        delay = following[0] - start
+        if worst is None or delay > worst[0]:
+            crossing = [moment for moment in trips if start <= moment <= following[0]]
+            if not crossing:
+                raise waves.WaveError(f"OUT rose at {following[0]:g} s with OUTA below VTH")
+            worst = (delay, crossing[0] - start, spacing)
+    if worst:
+        delay, amplifier, spacing = worst
+        figures["delay_ns"] = delay * 1e9
+        figures["delay_amplifier_ns"] = amplifier * 1e9
+        figures["delay_comparator_ns"] = (delay - amplifier) * 1e9
+        if spacing is not None:
+            figures["delay_worst_spacing_us"] = spacing * 1e6
 
     # test-charge pairs: second amplifier peak against the first
-    outa = waves.column(table, "v(xcore.outa)")
     for spacing, name in ((200e-9, "charge_200_pct"), (100e-9, "charge_100_pct")):
         for first, second in zip(charges, charges[1:]):
             if abs(second - first - spacing) < PAIR_TOLERANCE:
