@@ -1,4 +1,4 @@
-decision: residual offset of the comparator after auto-zero, referred to OUTA
+decision: residual offset of the comparator after auto-zero, referred to OUTA, on the logic's timing
 .include ../bench/spad.spice
 
 * supplies and bias
@@ -7,7 +7,7 @@ ibias_source 0 ibias 10u
 rbias ibias 0 10meg
 xbias ibias iba ib vdd 0 bias
 
-* baseline, previous level and decision step, all on VCM
+* baseline, previous level and residue step, all on VCM
 * OUTA follows VCM one to one, so a step of VCM is a step of the amplifier output.
 * The op point is taken 10 mV above the baseline, so the holds start away from
 * their final value and the 500 ns of auto-zero must settle them.
@@ -18,12 +18,14 @@ vstepshape stepshape 0 pwl(0 0 550n 0 551n 1)
 vstepsize stepsize 0 dc 0
 rcm vcm_source vcm 50
 
-* pad at rest, network at mid code, amplifier
-vtrigger trigger 0 0
+* pad, network near the trimmed code, amplifier
+* pzcal ends auto-zero 2.6 to 2.7 us after an avalanche, so the next one, 3 us after
+* it, comes 0.3 to 0.4 us later. It fires at 850 ns and swings OUTA by about 0.3 V.
+vtrigger trigger 0 pwl(0 0 850n 0 851n 1 853n 1 854n 0)
 xspad pad trigger 0 spad
 vlow low 0 0
 vhigh high 0 {vdd}
-xpzc pad x vcm low low low low high vdd 0 pzc
+xpzc pad x vcm low low low high low vdd 0 pzc
 xamp x inp vcm iba vdd 0 amp
 
 * threshold, 11.3 mV above the baseline through 1 kOhm
@@ -31,10 +33,12 @@ vvth vth_src 0 0.1613
 rvth vth_src vth 1k
 
 * logic inputs through kit buffers
+* CAL rises 200 ns and cmp is sampled 400 ns after the comparator's edge, the earliest
+* that the two synchronising flops allow (the edge is about 5 ns after the trigger).
 vaz az_src 0 pwl(0 {vdd} 500n {vdd} 501n 0)
 raz az_src az_in 50
 xbaz az az_in vdd 0 sg13g2_buf_2
-vcal cal_src 0 pwl(0 0 600n 0 601n {vdd})
+vcal cal_src 0 pwl(0 0 1055n 0 1056n {vdd})
 rcal cal_src cal_in 50
 xbcal cal cal_in vdd 0 sg13g2_buf_2
 vhyst hyst_src 0 0
@@ -46,8 +50,9 @@ xc inp vth cal az hyst out ib vdd 0 comp
 xload out_buf out vdd 0 sg13g2_buf_1
 
 .control
-* pzcal samples cmp 2 cycles after CAL rises
-set tstop = 800n
+* sample 400 ns after the comparator's edge
+set tstop = 1255n
+set tlast = 1254n
 
 * noise at the auto-zero operating point
 * The hold noise is referred to OUTA by the closed-loop gain from INP to the
@@ -76,59 +81,75 @@ let noise_3sigma_mv_est = 3 * noise_mv_est
 print ktc_mv_est noise_mv_est noise_3sigma_mv_est
 echo "ktc_mv_est and noise_mv_est are estimates from .noise, because ngspice devices are silent in transient"
 
-* bracket the offset
-save v(out) v(vdd)
-let lo = -2m
-let hi = 2m
+* bracket the step
+* Each run records the residue that OUTA carries at the sample over its level at
+* the end of auto-zero, which holds the avalanche's own tail besides the step.
+save v(out) v(vdd) v(inp)
+let lo = -3m
+let hi = 3m
 set lo = "$&lo"
 set hi = "$&hi"
 set ok = 1
 
 alter vstepsize dc = $lo
-tran 0.2n $tstop
+tran 0.2n $tstop 0 1n
+meas tran stored find v(inp) at=500n
+meas tran sampled find v(inp) at=$tlast
+let residue = sampled - stored
 let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
 let last = time[length(time)-1]
+set residuelo = "$&residue"
 set declo = "$&dec"
 set endlo = "$&last"
 destroy all
 alter vstepsize dc = $hi
-tran 0.2n $tstop
+tran 0.2n $tstop 0 1n
+meas tran stored find v(inp) at=500n
+meas tran sampled find v(inp) at=$tlast
+let residue = sampled - stored
 let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
 let last = time[length(time)-1]
+set residuehi = "$&residue"
 set dechi = "$&dec"
 set endhi = "$&last"
 destroy all
-let bad = ($declo gt 0.5) or ($dechi lt 0.5) or ($endlo lt 799n) or ($endhi lt 799n)
+let bad = ($declo gt 0.5) or ($dechi lt 0.5) or ($endlo lt $tlast) or ($endhi lt $tlast)
 if bad
   set ok = 0
-  echo "offset not bracketed by +-2 mV or a run stopped early, no figure"
+  echo "residue not bracketed by steps of +-3 mV or a run stopped early, no figure"
 end
 
-* bisection, 8 steps to 16 uV
+* bisection, 8 steps to 23 uV
 let n = 0
 while n lt 8
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vstepsize dc = $mid
-  tran 0.2n $tstop
+  tran 0.2n $tstop 0 1n
+  meas tran stored find v(inp) at=500n
+  meas tran sampled find v(inp) at=$tlast
+  let residue = sampled - stored
   let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
   let last = time[length(time)-1]
-  if last lt 799n
+  if last lt $tlast
     set ok = 0
   end
   let high = dec gt 0.5
   if high
     set hi = $mid
+    set residuehi = "$&residue"
   else
     set lo = $mid
+    set residuelo = "$&residue"
   end
   destroy all
   let n = n + 1
 end
 
 if $ok
-  let offset_mv = 1000*($lo + $hi)/2
-  print offset_mv
+  let offset_mv = 1000*($residuelo + $residuehi)/2
+  let step_mv = 1000*($lo + $hi)/2
+  print offset_mv step_mv
 end
 .endc
 .end
