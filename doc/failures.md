@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **0.3 mV of systematic decision offset.** The second stage's gain of about 25 left the decision at the inverter's trip point, which is finding R1 of the design review again. Fixed with a third stage, copied from the mirror, that trips where both of its inputs are equal. The nominal offset is now 0.04 to 0.06 mV, at a cost of about 0.4 ns.
 
-**Common-mode resonance of the first stage near 50 MHz.** With 47 kOhm common-mode sense resistors, the load gates looked inductive and the response peaked six times over its low-frequency gain. Fixed with 18 kOhm sense resistors and a wider cross-coupled pair to recover the gain.
+**Common-mode resonance of the first stage near 50 MHz.** With 47 kOhm common-mode sense resistors, the load gates looked inductive and the response peaked six times over its low-frequency gain. Fixed with sense resistors of about 10.3 kOhm (rppd, 0.5 by 20 um) and a wider cross-coupled pair to recover the gain.
 
 **First-stage gain of 13 to 16 at ff_hot.** The auxiliary pair was in triode, and the main pair had little drain voltage with its bulk on its source. Fixed with the main pair's bulk on VDD and long, wide auxiliary devices.
 
