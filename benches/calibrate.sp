@@ -42,7 +42,9 @@ xlogic out search0 search1 search2 search3 search4 az cal hyst done vdd 0 logic 
 
 .control
 save xlogic.rst_n done search0 search1 search2 search3 search4
-tran 0.2n 24u
+* The step may grow to 2 ns between edges. A 0.2 ns cap gave the same code and
+* error at five times the run time.
+tran 0.2n 24u 0 2n
 let last = length(time) - 1
 let found = (v(search4)[last] gt 0.6) * 16 + (v(search3)[last] gt 0.6) * 8 + (v(search2)[last] gt 0.6) * 4 + (v(search1)[last] gt 0.6) * 2 + (v(search0)[last] gt 0.6)
 let done_time = -1

@@ -44,7 +44,9 @@ xlogic out code0 code1 code2 code3 code4 az cal hyst done vdd 0 logic release=0.
 
 .control
 save trigger out done t0 t1 xcore.outa vth pad code0 code1 code2 code3 code4 az cal
-tran 0.2n 45u
+* The step may grow to 1 ns between edges. A 0.2 ns cap moved the delay by under
+* 0.01 ns at three times the run time.
+tran 0.2n 45u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata frontend.dat v(trigger) v(out) v(done) v(t0) v(t1) v(xcore.outa) v(vth)
