@@ -85,8 +85,8 @@ echo "ktc_mv_est and noise_mv_est are estimates from .noise, because ngspice dev
 * Each run records the residue that OUTA carries at the sample over its level at
 * the end of auto-zero, which holds the avalanche's own tail besides the step.
 save v(out) v(vdd) v(inp)
-let lo = -3m
-let hi = 3m
+let lo = -5m
+let hi = 5m
 set lo = "$&lo"
 set hi = "$&hi"
 set ok = 1
@@ -116,12 +116,12 @@ destroy all
 let bad = ($declo gt 0.5) or ($dechi lt 0.5) or ($endlo lt $tlast) or ($endhi lt $tlast)
 if bad
   set ok = 0
-  echo "residue not bracketed by steps of +-3 mV or a run stopped early, no figure"
+  echo "residue not bracketed by steps of +-5 mV or a run stopped early, no figure"
 end
 
-* bisection, 8 steps to 23 uV
+* bisection, 9 steps to 20 uV
 let n = 0
-while n lt 8
+while n lt 9
   let mid = ($lo + $hi)/2
   set mid = "$&mid"
   alter vstepsize dc = $mid
