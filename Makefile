@@ -1,12 +1,13 @@
 # quench: build, the main run and the tests
 
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup tools tt test unit signoff clean
+.PHONY: all setup tools layout tt test unit signoff clean
 
-all: cosim
+all: cosim layout
 
 include rtl/rtl.mk
 
@@ -18,9 +19,20 @@ tools:
 	@test -f "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" || \
 	    { echo "missing library: sg13g2_stdcell SPICE under PDK_ROOT" >&2; exit 1; }
 	@python3 -c "import pytest" 2>/dev/null || { echo "missing Python package: pytest" >&2; exit 1; }
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing Python package: klayout ($(PYTHON_EXE))" >&2; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib" || \
+	    { echo "missing kit PCells: ihp-sg13g2 KLayout library under PDK_ROOT" >&2; exit 1; }
+
+# drawn blocks
+LAYOUTS := build/gds/pzc.gds build/gds/amp_ota.gds build/gds/amp_feedback.gds
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.py | tools
+	$(PYTHON_EXE) layout/draw.py build/gds
 
 # the whole circuit at the typical corner
-tt: tools cosim
+tt: tools cosim layout
 	$(SIGNOFF) sim signoff/quench.toml frontend --corner tt
 
 setup:
@@ -30,7 +42,7 @@ unit: setup tools cosim
 	python3 -m pytest -q tests
 	sh tests/logic/run.sh
 
-signoff: tools cosim
+signoff: tools cosim layout
 	@status=0; for config in $(filter-out $(LOCKED),$(CONFIGS)); do \
 	    $(SIGNOFF) run $$config || status=1; done; \
 	echo "pending (signoff/pending):"; grep -v '^\s*\(#\|$$\)' signoff/pending | sed 's/^/  /'; exit $$status

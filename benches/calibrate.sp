@@ -1,5 +1,6 @@
 calibrate: trim search from reset, then the trimmed zero against the pad pole
 .include ../ip/core.spice
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 .include ../bench/logic.spice

@@ -1,4 +1,5 @@
 decision: residual offset of the comparator after auto-zero, referred to OUTA, on the logic's timing
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 
 * supplies and bias

@@ -1,5 +1,6 @@
 frontend: calibration from reset, then a burst of avalanches and test charges
 .include ../ip/core.spice
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 .include ../bench/logic.spice

@@ -1,5 +1,6 @@
 headroom: least vds over vdsat of the amplifier and the comparator's first stage
 .include ../ip/core.spice
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 

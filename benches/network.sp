@@ -1,4 +1,5 @@
 network: fast pole, zero and pad pole of the compensation network at one code
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .param code=16
 

@@ -1,5 +1,6 @@
 power: core supply current idle in count mode
 .include ../ip/core.spice
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 

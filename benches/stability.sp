@@ -1,4 +1,5 @@
 stability: amplifier loop and comparator auto-zero loop, loop gain by Tian's probe
+.include ../ip/amp.spice
 
 vdd vdd 0 {vdd}
 vcm vcmsource 0 0.15
@@ -26,7 +27,6 @@ xota x inn out iba vdd 0 amp_ota
 vprobe fb out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xfeedback fb inn vcm 0 amp_feedback
-xwires x inn out 0 amp_wires
 xcomp_load out vth low low low comp_load_out ibc vdd 0 comp
 xload_out comp_load_buf comp_load_out vdd 0 sg13g2_buf_1
 

@@ -1,5 +1,6 @@
 threshold: smallest avalanche pad step that counts, at mid code with CAL low
 .include ../ip/core.spice
+.include ../ip/amp.spice
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 

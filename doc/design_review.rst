@@ -102,3 +102,67 @@ that the design carries and the bench or row that covers it in ``signoff/quench.
      - The threshold bench drives the pad with the SPAD model at reduced excess bias, and
        the threshold is the pad step. VTH was set from that bench.
      - ``threshold`` bench
+
+Findings D1 to D5 and D9 came from a review of the first cut's netlists and benches, after it
+met every row on the schematic. The figures in the failing cases are from schematic runs of
+that cut, nominal devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The comparator's first stage ran in triode. With the cascode gates at VSS, xm1 had
+       72 mV of vds against 121 mV of vdsat at ss_cold in AZ or CAL, and at ff_hot the pair
+       and the cascodes were all in triode. Counting at rest, D2 - D1 sat at -238 mV. The
+       first-stage gain was only 21 to 30, which is why ``decision_budget`` was missed.
+     - serious
+     - D1_FIX
+     - ``headroom`` row (at least 50 mV at every corner, counting, AZ and CAL); ``decision``
+       and ``decision_budget`` rows
+   * - D2
+     - The amplifier's output device was in triode at ff_hot (vds 149 mV, vdsat 176 mV at
+       530 uA), the replica node sat at 0.119 to 0.186 V, and the DC loop gain of 37.6 dB left
+       the gain of 2 about 1.3 % low.
+     - serious
+     - D2_FIX
+     - ``headroom`` row; ``stability`` row
+   * - D3
+     - An avalanche 1.0 us after the previous one took 6.02 ns at ss_cold, against the 6 ns
+       row, with extraction still to come. VTH had no decoupling and was kicked by 2.5 to
+       3.8 mV at the trip.
+     - serious
+     - D3_FIX
+     - ``timing`` row; the ``frontend`` bench prints the split at OUTA crossing VTH and the
+       spacing of the worst case
+   * - D4
+     - The delay figure kept only outputs within 100 ns of their trigger, so one output
+       150 ns late among six isolated avalanches still gave 4.0 ns and no error.
+     - serious
+     - Every isolated avalanche is measured to its first output edge before the next
+       avalanche, with no cut-off. One without an output is an error.
+     - ``tests/test_frontend.py`` (a 150 ns late output sets the delay, a missing one is an
+       error); ``timing`` and ``function`` rows
+   * - D5
+     - The decision bench raised CAL 100 ns after AZ with nothing between them, so kickback
+       onto the holds, hold droop and recovery from an avalanche's overdrive were outside
+       the figure.
+     - moderate
+     - The bench follows pzcal's counts. Auto-zero ends 0.35 us before an avalanche through
+       the pad, network and amplifier (OUTA swings by about 0.3 V), CAL rises 200 ns and the
+       sample is read 400 ns after the comparator's edge, the earliest that the logic allows.
+       The figure is the residue that OUTA carries at the sample over its level at the end
+       of auto-zero, bisected to 20 uV. Note that pzcal ends auto-zero 2.6 to 2.7 us after
+       the previous avalanche, which is 0.3 to 0.4 us before the next one.
+     - ``decision`` and ``decision_budget`` rows
+   * - D9
+     - Comments disagreed with the kit and the netlist: CP units are 2.85 pF, the sense
+       resistors about 10.3 kOhm, and xm3 sat at 0.365 to 0.465 V.
+     - minor
+     - Comments and failure notes corrected.
+     - reading ``ip/pzc.spice``, ``ip/comp.spice`` and ``doc/failures.md``

@@ -120,7 +120,7 @@ def calibration_run(root, work, parameters, entry):
 def characterise(root, work, header, netlist):
     """Block simulations at this corner, reduced to the model's parameters."""
     cells = standard_cells(header)
-    common = [header, netlist, cells]
+    common = [header, netlist, cells, root / "ip/amp.spice"]
     network_deck = write_deck(root / "model/network_sweep.sp", work,
                               common + [root / "bench/spad.spice"])
     amplifier_deck = write_deck(root / "model/amplifier.sp", work,
