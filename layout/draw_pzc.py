@@ -62,17 +62,13 @@ def place(pcell, params, x, y, rotation=0):
     return cell
 
 
-def mos(kind, width, x, y, contact="up"):
-    """An sg13_lv device with its gate brought out to a Metal1 pad above or below; returns the pad centre."""
+def mos(kind, width, x, y, gate=True):
+    """An sg13_lv device, with its gate brought up to a Metal1 pad above the channel; returns the pad centre."""
     place(kind, {"w": f"{width}u", "l": "0.13u"}, x, y)
-    if contact is None:
+    if not gate:
         return None
-    if contact == "up":
-        box("GatPoly", x + 0.255, y + width + 0.18, x + 0.555, y + width + 0.5)
-        centre = (x + 0.405, y + width + 0.35)
-    else:
-        box("GatPoly", x + 0.255, y - 0.5, x + 0.555, y - 0.18)
-        centre = (x + 0.405, y - 0.35)
+    box("GatPoly", x + 0.255, y + width + 0.18, x + 0.555, y + width + 0.5)
+    centre = (x + 0.405, y + width + 0.35)
     wire("Cont", *centre, *centre, 0.16)
     box("Metal1", centre[0] - 0.145, centre[1] - 0.16, centre[0] + 0.145, centre[1] + 0.16)
     return centre
@@ -159,8 +155,8 @@ for bit in range(5):
 
     gate_on = mos("nmos", width, x, BOTTOM)
     gate_off = mos("nmos", width, x + 1.5, BOTTOM)
-    mos("nmos", 0.3, x + 3.0, BOTTOM, contact=None)
-    mos("pmos", 0.6, x + 3.0, PMOS_Y, contact=None)
+    mos("nmos", 0.3, x + 3.0, BOTTOM, gate=False)
+    mos("pmos", 0.6, x + 3.0, PMOS_Y, gate=False)
 
     # bottom plate net between the two switches, up to its trunk
     box("Metal1", x + 0.58, BOTTOM, x + 1.73, BOTTOM + 0.3)
@@ -243,7 +239,6 @@ rz_pad, rz_x = (RZ_END, RZ_Y + 0.25), (RZ_END, RZ_Y + 6.25)
 vias(*rz_x, "Metal1", "Metal3")
 wire("Metal3", *rz_x, RZ_END, X_BUS)
 wire("Via2", RZ_END, X_BUS, RZ_END, X_BUS, 0.19)
-wire("Metal3", RZ_END, X_BUS, RZ_END, X_BUS)
 pad_x = RZ_END + 3.0
 wire("Metal1", *rz_pad, pad_x, rz_pad[1])
 vias(pad_x, rz_pad[1], "Metal1", "Metal5")
@@ -266,7 +261,9 @@ for bit, plate, lower, row in TWINS:
     vias(landing, feed, "Metal3", "Metal5")
     top_via(landing, feed)
     box("TopMetal1", landing, feed - 0.85, TWIN_X + 1.0, feed + 0.85)
-box("Metal5", TWIN_X - 0.6, X_BUS - 0.35, TWIN_X + 22.07 + 0.6, 47.0 + 15.59 + 0.6)
+widest = max(plate for _, plate, _, _ in TWINS)
+highest = max(lower + plate for _, plate, lower, _ in TWINS)
+box("Metal5", TWIN_X - 0.6, X_BUS - 0.35, TWIN_X + widest + 0.6, highest + 0.6)
 wire("Metal2", RZ_END, X_BUS, TWIN_X + 2.0, X_BUS)
 vias(TWIN_X + 2.0, X_BUS, "Metal2", "Metal5")
 
