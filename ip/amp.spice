@@ -11,53 +11,57 @@ xwires INP inn OUT VSS amp_wires
 * tail bias
 * 10 uA diode
 xmb IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
-* 30 units, 300 uA tail
-xmt tail IB VDD VDD sg13_lv_pmos w=240u l=0.5u ng=30
+* 36 units, 360 uA tail
+xmt tail IB VDD VDD sg13_lv_pmos w=288u l=0.5u ng=36
 
 * input pair
 * The pair sits in its own n-well tied to the tail, so most of its gate
-* capacitance is bootstrapped. 450 um2 each, and 1u long to keep the
-* length spread small against the pair's gm/Id
-xm1 n1 INN tail tail sg13_lv_pmos w=450u l=1u ng=45
-xm2 n2 INP tail tail sg13_lv_pmos w=450u l=1u ng=45
+* capacitance is bootstrapped. 450 um2 each. The 1.5 um length raises the
+* source-gate voltage and keeps the pair saturated at ff_hot, where the
+* tail sits only 0.34 V above the inputs.
+xm1 n1 INN tail tail sg13_lv_pmos w=300u l=1.5u ng=30
+xm2 n2 INP tail tail sg13_lv_pmos w=300u l=1.5u ng=30
 
 * mirror loads
-* long loads, 330 um2 each for matching
-xm3 n1 n1 VSS VSS sg13_lv_nmos w=110u l=3u ng=11
-xm4 n2 n1 VSS VSS sg13_lv_nmos w=110u l=3u ng=11
+* 655 um2 each, since the loads dominate the input-referred mismatch. W/L stays
+* near 37 to hold the mirror node, and so the pair's headroom, where it was.
+xm3 n1 n1 VSS VSS sg13_lv_nmos w=156u l=4.2u ng=12
+xm4 n2 n1 VSS VSS sg13_lv_nmos w=156u l=4.2u ng=12
 
 * second-stage replica
-* The second-stage current is copied from a replica of xm6 driven by the
-* mirror gate n1, so the stage balances with n2 equal to n1. This removes
-* the systematic offset from the threshold gap between the 3u loads and
-* the 0.5u output device. Expect the second-stage current to follow the
-* corner (about 210 uA at ss_cold, 370 uA at tt, 530 uA at ff_hot).
-* 4 of the 24 fingers of xm6
-xmr rd n1 VSS VSS sg13_lv_nmos w=24u l=0.5u ng=4
-* gate on the tail holds rd near 0.15 V, like OUT
-xmrc pg tail rd VSS sg13_lv_nmos w=8u l=0.5u ng=1
-* 4 of the 24 fingers of xm7
-xmpr pg pg VDD VDD sg13_lv_pmos w=32u l=0.5u ng=4
+* A copy of xm6 on the mirror gate n1 sets the current of xm7, so the stage
+* balances with n2 equal to n1 at every corner.
+* 2 of the 12 fingers of xm6
+xmr pg n1 VSS VSS sg13_lv_nmos w=16u l=1u ng=2
+* 2 of the 12 fingers of xm7
+xmpr pg pg VDD VDD sg13_lv_pmos w=32u l=1u ng=2
 
 * second stage
-* 24 units at the replica's current density
-xm7 OUT pg VDD VDD sg13_lv_pmos w=192u l=0.5u ng=24
-* wide and short so that it stays close to saturation with OUT at 0.15 V
-xm6 OUT n2 VSS VSS sg13_lv_nmos w=144u l=0.5u ng=24
+xm7 outh pg VDD VDD sg13_lv_pmos w=192u l=1u ng=12
+xm6 outh n2 VSS VSS sg13_lv_nmos w=96u l=1u ng=12
+
+* output follower
+* No NMOS can stay saturated with its drain on the 0.15 V output, since its
+* saturation voltage is 0.1 to 0.14 V even in weak inversion. The second stage
+* therefore drives outh, one gate-source voltage higher, and a follower with
+* a resistor to VSS drives OUT.
+xmf VDD outh OUT VSS sg13_lv_nmos w=30u l=0.13u ng=6
+* about 1 kOhm, 150 uA at the baseline
+xrl OUT VSS VSS rppd w=4u l=15u
 
 * Miller compensation
-* 1.6 kOhm puts the zero in the left half plane for phase lead
+* Taken to OUT rather than outh, so the follower sits inside the Miller loop.
 xrz n2 nz VSS rppd w=2u l=12u
-* 1.44 pF, bottom plate on OUT
-xcc nz OUT cap_cmim w=31u l=31u
+* 1.35 pF
+xcc nz OUT cap_cmim w=30u l=30u
 .ends amp_ota
 
 .subckt amp_feedback OUT INN VCM VSS
 * 5.0 kOhm each, equal geometry for the gain of 2
 xrf OUT INN VSS rppd w=2u l=38.4u
 xrg INN VCM VSS rppd w=2u l=38.4u
-* 0.73 pF lead across Rf cancels the pole of the pair's gate capacitance on INN
-xcf INN OUT cap_cmim w=22u l=22u
+* 1.0 pF lead across Rf cancels the pole of the pair's gate capacitance on INN
+xcf INN OUT cap_cmim w=26u l=26u
 .ends amp_feedback
 
 .subckt amp_wires INP INN OUT VSS
