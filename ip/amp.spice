@@ -45,9 +45,11 @@ xm6 outh n2 VSS VSS sg13_lv_nmos w=96u l=1u ng=12
 * saturation voltage is 0.1 to 0.14 V even in weak inversion. The second stage
 * therefore drives outh, one gate-source voltage higher, and a follower with
 * a resistor to VSS drives OUT.
-xmf VDD outh OUT VSS sg13_lv_nmos w=30u l=0.13u ng=6
-* about 1 kOhm, 150 uA at the baseline
-xrl OUT VSS VSS rppd w=4u l=15u
+xmf VDD outh OUT VSS sg13_lv_nmos w=60u l=0.13u ng=12
+* About 330 Ohm, 450 uA at the baseline. OUT can fall no faster than this
+* resistor discharges it, and with 1 kOhm the loop lost control on the
+* falling edge after a large avalanche and rang for 100 ns.
+xrl OUT VSS VSS rppd w=12u l=15u
 
 * Miller compensation
 * Taken to OUT rather than outh, so the follower sits inside the Miller loop.

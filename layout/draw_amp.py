@@ -262,9 +262,9 @@ def draw_ota():
 
     drawing.mos_row("nmos", [(16, 1, 2, "VSS", "n1", "pg")], "VSS")
     drawing.mos_row("nmos", [(96, 1, 12, "VSS", "n2", "outh")], "VSS")
-    drawing.mos_row("nmos", [(30, 0.13, 6, "OUT", "outh", "VDD")], "VSS")
+    drawing.mos_row("nmos", [(60, 0.13, 12, "OUT", "outh", "VDD")], "VSS")
 
-    drawing.resistor(4, 15, "OUT", "VSS")
+    drawing.resistor(12, 15, "OUT", "VSS")
     drawing.resistor(2, 12, "n2", "nz")
     drawing.capacitor(30, 30, "nz", "OUT")
     drawing.finish()
