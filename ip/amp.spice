@@ -30,21 +30,25 @@ xm4 n2 n1 VSS VSS sg13_lv_nmos w=156u l=4.2u ng=12
 
 * second-stage replica
 * A copy of xm6 on the mirror gate n1 sets the current of xm7, so the stage
-* balances with n2 equal to n1 at every corner.
+* balances with n2 close to n1. Its drain sits at pg, not at the level of outh,
+* so the balance moves with the corner: the output offset is -0.5 mV at ss_cold
+* and +0.8 mV at ff_hot.
 * 2 of the 12 fingers of xm6
 xmr pg n1 VSS VSS sg13_lv_nmos w=16u l=1u ng=2
 * 2 of the 12 fingers of xm7
 xmpr pg pg VDD VDD sg13_lv_pmos w=32u l=1u ng=2
 
 * second stage
+* 1 um long against the drift of the replica balance, 190 to 400 uA
 xm7 outh pg VDD VDD sg13_lv_pmos w=192u l=1u ng=12
+* 96 um2 keeps n2 light for the non-dominant pole
 xm6 outh n2 VSS VSS sg13_lv_nmos w=96u l=1u ng=12
 
 * output follower
 * No NMOS can stay saturated with its drain on the 0.15 V output, since its
 * saturation voltage is 0.1 to 0.14 V even in weak inversion. The second stage
 * therefore drives outh, one gate-source voltage higher, and a follower with
-* a resistor to VSS drives OUT.
+* a resistor to VSS drives OUT. Short and wide for a low output resistance.
 xmf VDD outh OUT VSS sg13_lv_nmos w=60u l=0.13u ng=12
 * About 330 Ohm, 450 uA at the baseline. OUT can fall no faster than this
 * resistor discharges it, and with 1 kOhm the loop lost control on the
@@ -53,8 +57,9 @@ xrl OUT VSS VSS rppd w=12u l=15u
 
 * Miller compensation
 * Taken to OUT rather than outh, so the follower sits inside the Miller loop.
+* 1.6 kOhm puts the zero in the left half plane
 xrz n2 nz VSS rppd w=2u l=12u
-* 1.35 pF
+* 1.35 pF for 55 deg at ff_hot
 xcc nz OUT cap_cmim w=30u l=30u
 .ends amp_ota
 
