@@ -1,4 +1,4 @@
-headroom: least vds over vdsat of the amplifier and the comparator's first stage
+headroom: least vds over vdsat of the comparator's first stage and auto-zero stage
 .include ../ip/core.spice
 .include ../ip/amp.spice
 .include ../bench/spad.spice
@@ -21,8 +21,10 @@ xcore pad vcm vth ibias low low low low high az cal low low low out vdd 0 core
 xload out_load out vdd 0 sg13g2_buf_1
 
 .control
-set nmos = ( xcore.xamp.xota.xm3 xcore.xamp.xota.xm4 xcore.xamp.xota.xm6 xcore.xamp.xota.xmr xcore.xcomp.xpre.xm3 xcore.xcomp.xpre.xm4 )
-set pmos = ( xcore.xamp.xota.xmt xcore.xamp.xota.xm1 xcore.xamp.xota.xm2 xcore.xamp.xota.xm7 xcore.xcomp.xpre.xmtail xcore.xcomp.xpre.xm1 xcore.xcomp.xpre.xm2 xcore.xcomp.xpre.xc1 xcore.xcomp.xpre.xc2 xcore.xcomp.xpre.xmatail xcore.xcomp.xpre.xma xcore.xcomp.xpre.xmb )
+* The amplifier is simulated from its layout, whose devices the extractor numbers anew,
+* so only the comparator is probed by name.
+set nmos = ( xcore.xcomp.xpre.xm3 xcore.xcomp.xpre.xm4 )
+set pmos = ( xcore.xcomp.xpre.xmtail xcore.xcomp.xpre.xm1 xcore.xcomp.xpre.xm2 xcore.xcomp.xpre.xc1 xcore.xcomp.xpre.xc2 xcore.xcomp.xpre.xmatail xcore.xcomp.xpre.xma xcore.xcomp.xpre.xmb )
 let least = 1
 
 * auto-zero at the operating point, then counting, then CAL raised
