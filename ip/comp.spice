@@ -5,6 +5,7 @@ xpre INP VTH HA HB STEER STEERB HYSTB D1 D2 CM IB VDD VSS comp_pre
 xaz D1 D2 HA HB AZ CAL STEER STEERB IB VDD VSS comp_az
 xout D1 D2 CM HYST HYSTB OUT VDD VSS comp_out
 xwires D1 D2 HA HB OUT VSS comp_wires
+xcvth VTH VSS cap_cmim w=37u l=37u                  ; 2 pF holds VTH against the kick of the pair at a trip
 .ends
 
 * first stage
@@ -28,12 +29,20 @@ xc2 D2 VSS MD2 MD2 sg13_lv_pmos w=60u l=0.13u ng=8   ; matches xc1
 * loads
 * The load gates sit on the resistor midpoint, which makes the loads look inductive
 * in common mode. Larger resistors give a sharp resonance near 50 MHz.
-xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
-xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA near 0.4 V
+xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.47 V
+xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.47 V
 xr1 D1 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 xr2 D2 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 xm5 D1 D2 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
 xm6 D2 D1 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
+
+* counting gain
+* While counting, 2.6 kOhm across D1 and D2 cuts the first-stage gain to about 9,
+* so the stage rests closer to balance and recovers faster. It is open during
+* auto-zero and CAL, where the decision needs the full gain.
+xrk1 D1 K1 VSS rppd w=0.5u l=5u                      ; 1.3 kOhm
+xkn K1 STEERB K2 VSS sg13_lv_nmos w=4u l=0.13u       ; switch between the halves, so its charge splits evenly
+xrk2 D2 K2 VSS rppd w=0.5u l=5u                      ; matches xrk1
 
 * auxiliary pair
 xmatail SA IB VDD VDD sg13_lv_pmos w=8u l=1u m=12    ; 120 uA keeps the AZ loop gain above 40 dB at ff_hot
@@ -81,8 +90,8 @@ xisn STEER STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives four switch gates
 * gain stage
 xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA puts the loop crossover near 4 MHz
 xmzen ZS AZDB ZT VDD sg13_lv_pmos w=1u l=0.13u       ; enable
-xmz1 Z D2 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
-xmz2 P D1 ZS ZS sg13_lv_pmos w=4u l=2u               ; 8 um2, long for loop gain
+xmz1 Z D2 ZS ZS sg13_lv_pmos w=16u l=0.5u           ; 8 um2, low Vsg leaves the tail its headroom at ss_cold
+xmz2 P D1 ZS ZS sg13_lv_pmos w=16u l=0.5u           ; matches xmz1
 * The NMOS mirror is stacked because a single long device has a poor output
 * resistance here, and the loop gain would drop under 100 at ff_hot.
 xmzd PM P VSS VSS sg13_lv_nmos w=1u l=4u             ; lower half of the stack
@@ -112,16 +121,16 @@ xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
 
 * second stage
 * Trip point at zero differential input by the mirror ratio, not by the inverter.
-xma P2 D1 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; short for a small load on D1, about 25 uA
-xmpa P2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; small gate for a fast mirror
-xmpb N2 P2 VDD VDD sg13_lv_pmos w=2u l=0.5u          ; matches xmpa
-xmb N2 D2 VSS VSS sg13_lv_nmos w=4u l=0.5u           ; matches xma
+xma P2 D1 VSS VSS sg13_lv_nmos w=8u l=0.5u           ; 4 um2 for matching, short for a small load on D1
+xmpa P2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u          ; small gate for a fast mirror
+xmpb N2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u          ; matches xmpa
+xmb N2 D2 VSS VSS sg13_lv_nmos w=8u l=0.5u           ; matches xma
 
 * third stage
-* Copies of xmpa and xma make this stage trip where N2 equals P2, which is where
-* the inputs balance. The inverters after it only see a full logic swing.
-xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; copy of xmpa
-xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; copy of xma at the common-mode level
+* Half-size copies of xmpa and xma make this stage trip where N2 equals P2, which
+* is where the inputs balance. The inverters after it only see a full logic swing.
+xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; half of xmpa
+xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; half of xma at the common-mode level
 
 * output inverters
 xi1p N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; small load on N3
