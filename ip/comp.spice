@@ -21,8 +21,9 @@ xm2 MD2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40  ; 110 um2 for 0.21 mV sigma
 
 * cascodes
 * The cascodes keep the drain capacitance of the main pair off D1 and D2. Each sits
-* in its own well with the body on its source, so the main pair keeps some
-* drain-source voltage with the cascode gates at VSS.
+* in its own well with the body on its source. Note that with the gates at VSS
+* the main pair is left 0.07 to 0.14 V of drain-source voltage, which is below its
+* vdsat at every corner.
 xc1 D1 VSS MD1 MD1 sg13_lv_pmos w=60u l=0.13u ng=8   ; 60 um trades gain at ff_hot against load on D1
 xc2 D2 VSS MD2 MD2 sg13_lv_pmos w=60u l=0.13u ng=8   ; matches xc1
 
@@ -121,16 +122,18 @@ xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
 
 * second stage
 * Trip point at zero differential input by the mirror ratio, not by the inverter.
-xma P2 D1 VSS VSS sg13_lv_nmos w=8u l=0.5u           ; 4 um2 for matching, short for a small load on D1
-xmpa P2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u          ; small gate for a fast mirror
-xmpb N2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u          ; matches xmpa
-xmb N2 D2 VSS VSS sg13_lv_nmos w=8u l=0.5u           ; matches xma
+xma P2 D1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2      ; 4 um2 for matching, short for a small load on D1
+xmpa P2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; small gate for a fast mirror
+xmpb N2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; matches xmpa
+xmb N2 D2 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2      ; matches xma
 
 * third stage
-* Half-size copies of xmpa and xma make this stage trip where N2 equals P2, which
-* is where the inputs balance. The inverters after it only see a full logic swing.
-xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; half of xmpa
-xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; half of xma at the common-mode level
+* Single fingers of xmpa and xma make this stage trip where N2 equals P2, which
+* is where the inputs balance. The second stage is built from fingers of the
+* same width, since a copy of another width moved the decision by 0.1 mV.
+* The inverters after it only see a full logic swing.
+xmt N3 N2 VDD VDD sg13_lv_pmos w=2u l=0.5u           ; one finger of xmpa
+xms N3 CM VSS VSS sg13_lv_nmos w=4u l=0.5u           ; one finger of xma at the common-mode level
 
 * output inverters
 xi1p N4 N3 VDD VDD sg13_lv_pmos w=1u l=0.13u         ; small load on N3
