@@ -122,7 +122,12 @@ that cut, nominal devices.
        and the cascodes were all in triode. Counting at rest, D2 - D1 sat at -238 mV. The
        first-stage gain was only 21 to 30, which is why ``decision_budget`` was missed.
      - serious
-     - D1_FIX
+     - Not fixed. The stack of pair, cascode and load needs about 0.47 V of vdsat in auto-zero
+       at ff_hot, where the tail node sits at 0.62 V, so no sizing of this telescopic stage
+       keeps 50 mV on each device. A folded cascode with a common-mode loop is the fix that
+       remains (see ``doc/failures.md``). The auto-zero stage's tail was taken out of triode
+       with a 16u/0.5u pair, and a switched 2.6 kOhm across D1 and D2 while counting keeps the
+       stage nearer balance at rest. The row stands on the pending list with its figure.
      - ``headroom`` row (at least 50 mV at every corner, counting, AZ and CAL); ``decision``
        and ``decision_budget`` rows
    * - D2
@@ -130,14 +135,23 @@ that cut, nominal devices.
        530 uA), the replica node sat at 0.119 to 0.186 V, and the DC loop gain of 37.6 dB left
        the gain of 2 about 1.3 % low.
      - serious
-     - D2_FIX
+     - No NMOS with its drain on the 0.15 V output keeps 50 mV over vdsat (its vdss is 92 to
+       135 mV even in weak inversion), so the second stage now drives an inner node one Vgs
+       higher and an NMOS follower with a 330 Ohm rppd pull-down drives OUT. The pair is
+       300u/1.5u for headroom at ff_hot and the loads 156u/4.2u for matching. The DC loop gain
+       is 44.8 to 48.3 dB. The amplifier's devices are probed on the schematic, because the
+       extracted netlist numbers them anew.
      - ``headroom`` row; ``stability`` row
    * - D3
      - An avalanche 1.0 us after the previous one took 6.02 ns at ss_cold, against the 6 ns
        row, with extraction still to come. VTH had no decoupling and was kicked by 2.5 to
        3.8 mV at the trip.
      - serious
-     - D3_FIX
+     - VTH decoupled on chip by 2 pF. The comparator's first stage rests nearer balance while
+       counting (switched 2.6 kOhm across its outputs) and its second stage is twice as wide,
+       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to about 1.7 ns.
+       The amplifier's share grew with the follower output stage, so the 5.0 ns aim at
+       ss_cold is not reached (see the README).
      - ``timing`` row; the ``frontend`` bench prints the split at OUTA crossing VTH and the
        spacing of the worst case
    * - D4

@@ -16,6 +16,16 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Bias mirror output resistance about 0.5 MOhm at L 4 um.** Fixed with L 10 um, about 1 MOhm.
 
+**Output device in triode at any size.** With OUT resting at 0.15 V, the kit NMOS's vdss never falls below about 92 mV (ss_cold) to 135 mV (ff_hot), even in weak inversion, so a sink on OUT cannot keep 50 mV of margin. Fixed with a second stage on an inner node (outh) one gate-source voltage higher and an NMOS follower with an rppd pull-down on OUT.
+
+**Pair out of saturation at ff_hot.** The tail sits only 0.34 V above the 0.15 V inputs, so the 450u/1u pair had 33 mV of margin, and 19 mV with OUT 25 mV below its baseline. Fixed with a 300u/1.5u pair, whose lower gm/Id raised the mismatch from 0.27 to 0.36 mV sigma. Loads of twice the area at the same W/L brought it back to 0.31 mV.
+
+**Replica balance drifts with the corner.** The replica's drain sits at pg while xm6's drain sits at outh, and the two move in opposite directions over the corners. The output offset goes from -0.5 mV (ss_cold) to +0.8 mV (ff_hot), which moves the threshold means to about 109 and 94 mV and slows the ss_cold count edge by about 0.3 ns. A cascode on the replica gated by outh cut the spread to 0.15 mV but left -1 mV of offset and cost 5 to 15 deg of phase margin, so it was not kept. Not fixed.
+
+**Ringing after a large avalanche.** With a 1 kOhm pull-down, OUT could fall only with a time constant of about 2.7 ns (1 kOhm and about 2.7 pF of Cc, Cf and the comparator input). The follower cut off on the falling edge and OUTA rang by 70 mV for 100 ns, giving 849 comparator edges in the ss_cold frontend run, which the small-signal stability bench (48 to 60 deg) did not show. Fixed with a 330 Ohm pull-down (450 uA).
+
+**The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carries the pair's well. The tail kicks INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dips by 5 to 10 mV and recovers in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Not fixed.
+
 ## Comparator
 
 **Auxiliary tail in triode at ss_cold.** NMOS steering switches needed 0.6 V of gate drive at -20 C and 1.08 V, and the auxiliary gates sat too high for the tail. The steering switches became PMOS cascodes with their gates at a rail, which also holds the auxiliary drains at one level in both states, so the steering kicks nothing onto the holds. The hold reference became 5 uA through 64 kOhm of rppd, about 0.32 V at every corner.
@@ -31,6 +41,37 @@ Each entry is a failure met while designing, with its cause and the fix that the
 **First-stage gain of 13 to 16 at ff_hot.** The auxiliary pair was in triode, and the main pair had little drain voltage with its bulk on its source. Fixed with the main pair's bulk on VDD and long, wide auxiliary devices.
 
 **Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way, and their ramp delays are kept with the timing row on the pending list.
+
+**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.62 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. Removing the cascodes saturates the pair but doubles the capacitance on D (210 to 423 fF) and the counting time constant goes from 0.8 to 2.4 to 3.3 ns. A folded cascode (NMOS sinks and cascodes, PMOS loads) reached a CAL gain of 41 with 188 fF on D in a scratch deck, but its auxiliary path was 0.15 V short at ff_hot and its flipped second stage took 8.5 ns. Not fixed; the headroom row is pending.
+
+**Auto-zero tail in triode at ss_cold** (vds 146 mV against a vdsat of 162 mV). The 4u/2u auto-zero pair needed 0.47 V of Vsg on top of D at 0.465 V. Fixed with a 16u/0.5u pair of the same area, which also raised the auto-zero loop gain to 56.9 dB.
+
+**Count delay of 2.4 ns in the comparator at ss_cold.** The high-gain first stage rested 119 mV from balance and slewed back before the second stage tripped. Fixed with 2.6 kOhm switched across D1 and D2 only while counting (gain about 9, open in auto-zero and CAL) and a second stage twice as wide, giving 1.7 to 2.1 ns.
+
+**Decision mean moved by -0.13 mV with the wider second stage.** The third stage is a copy of one finger, and a single wider finger does not scale exactly with width. Fixed by building the second stage from fingers of the third stage's width.
+
+**VTH decoupling gained less than expected.** A 2 pF cap_cmim on VTH cut the kick at the trip from 5.3 to 3.9 mV but gained only about 0.03 ns, not the 0.2 ns estimated.
+
+
+## Compensation network
+
+**The fast pole moved 12 % with code.** Off bits' bottom plates went to VSS, so X lost up to 1.4 pF between code 31 and code 0, and the pole spanned 20.7 to 33.9 ns. Fixed with a twin capacitor per bit from its bottom plate to X, shorted when the bit is on. The extracted pole now moves by 0.3 to 0.5 % over code.
+
+**C0 as seven units raised the code-0 zero ratio at ss_cold to 0.635.** The cap_cmim perimeter term makes a 5.43 um unit 45.9 fF, not 45.0 fF, so seven units gave 0.32 pF against 0.30 pF for the old single plate. Absorbed by the smaller unit below.
+
+**Extraction raised every zero ratio by about 4 %.** The TopMetal1 sheet over the array couples each unit's top plate to its bottom plate by about 1.8 fF, 61 fF from PAD to the bottom plates and 15 fF from PAD to X. Fixed with a 5.32 um unit, so that the extracted codes 0 and 31 sit at 0.63 and 1.47 of the pad pole at their worst corners.
+
+**Bits left their plate parasitics on X when on.** Extracted, an on bit 4 put about 52 fF on X against 10 fF from its twin when off, so code 31 was 1 % slower than code 0. The twins are drawn 6 % larger than their units.
+
+**LVS found 7 capacitor groups against 12.** The first drawing left out the twins. They were drawn as a column beside the array, fed from the channel tracks.
+
+**DRC found M1.d, V1.c and V1.c1.** Gate pads of 0.29 um Metal1 had 0.084 um2 against the 0.09 um2 minimum, and a 0.2 um Metal1 strap to the n-well tap did not enclose its Via1. Fixed with 0.29 by 0.32 um pads and a 0.3 um strap.
+
+## Amplifier layout
+
+**Layout rows overlapped.** The script stepped each row by the previous row's height, so the rows overlapped and LVS found tail and pg shorted to VDD. Fixed by placing each row from its own height.
+
+**DRC found LU.a, LU.b, Cnt.g, M3.d and M4.d.** One substrate tap a row left devices more than 20 um from a tap, a gate contact is wider than a 0.13 um gate, and single-via stacks broke the minimum area on Metal3 and Metal4. Fixed with taps every four units, a poly strap 0.1 um longer at each end and 2 by 2 via stacks.
 
 ## Whole circuit
 
