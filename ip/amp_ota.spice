@@ -4,8 +4,8 @@
 * tail bias
 * 10 uA diode
 xmb IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
-* 36 units, 360 uA tail
-xmt tail IB VDD VDD sg13_lv_pmos w=288u l=0.5u ng=36
+* 44 units, 440 uA tail: the gm for the count edge at ss_cold, with 56 mV left on the pair at ff_hot
+xmt tail IB VDD VDD sg13_lv_pmos w=352u l=0.5u ng=44
 
 * input pair
 * The pair sits in its own n-well tied to the tail, so most of its gate

@@ -236,7 +236,7 @@ def draw_ota():
 
     # bias, tail, replica and second-stage PMOS in one VDD well
     drawing.mos_row("pmos", [(8, 0.5, 1, "VDD", "IB", "IB")], "VDD", well=True)
-    drawing.mos_row("pmos", [(288, 0.5, 36, "VDD", "IB", "tail")], "VDD", well=True)
+    drawing.mos_row("pmos", [(176, 0.5, 22, "VDD", "IB", "tail")] * 2, "VDD", well=True, tap_every=1)
     drawing.mos_row("pmos", [(32, 1, 2, "VDD", "pg", "pg")], "VDD", well=True)
     drawing.mos_row("pmos", [(192, 1, 12, "VDD", "pg", "outh")], "VDD", well=True)
     drawing.y -= 3.0
