@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup tools layout tt test unit signoff clean
+.PHONY: all setup tools layout pictures tt test unit signoff clean
 
 all: cosim layout
 
@@ -30,6 +30,11 @@ layout: $(LAYOUTS)
 
 $(LAYOUTS) &: layout/draw.py | tools
 	$(PYTHON_EXE) layout/draw.py build/gds
+
+# layout pictures for the README, committed
+pictures: $(LAYOUTS)
+	for cell in pzc amp_ota amp_feedback; do \
+	    klayout -zz -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; done
 
 # the whole circuit at the typical corner
 tt: tools cosim layout

@@ -30,7 +30,7 @@ repeat 9
   let middle = ($low + $high) / 2
   alterparam excess = $&middle
   reset
-  tran 0.1n 400n 0 1n
+  tran 0.1n 400n
   meas tran out_peak max v(out) from=100n to=400n
   meas tran pad_peak max v(pad) from=100n to=400n
   meas tran pad_rest find v(pad) at=95n

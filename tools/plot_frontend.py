@@ -33,7 +33,7 @@ def main(arguments):
     bottom.set_ylabel("logic (V)")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=8)
-    top.set_title("Calibration from reset, then a burst (schematic, tt)", fontsize=10)
+    top.set_title("Calibration from reset, then a burst (extracted pzc and amp, tt)", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments[2], dpi=90)
 

@@ -25,9 +25,9 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices, for 1.08 to 1.
 
 | Block | File | Function |
 |---|---|---|
-| `pzc` | `ip/pzc.spice` | RZ (rhigh) in parallel with C0 and a binary array of 31 cap_cmim units from the pad to X; bottom plates steered to X or VSS. RP (rppd) and CP from X to VCM. |
-| `amp` | `ip/amp.spice` | Two-stage Miller op-amp, PMOS input pair in its own well, replica-biased second stage, gain 2 with rppd feedback to VCM. |
-| `comp` | `ip/comp.spice` | PMOS preamplifier with an auxiliary pair on two hold capacitors, an auto-zero gain stage, hysteresis on the falling trip point, and an inverter chain. |
+| `pzc` | `ip/pzc.spice` | RZ (rhigh) in parallel with C0 (seven units) and a binary array of 31 cap_cmim units from the pad to X, bottom plates steered to X or VSS. Each bit has a twin from its bottom plate to X that stands in for it when off, so the load on X and the fast pole hold over code. RP (rppd) and CP from X to VCM. Drawn. |
+| `amp` | `ip/amp.spice` | Gain of 2: `amp_ota` (`ip/amp_ota.spice`), a two-stage Miller OTA with a PMOS pair in its own well, a replica-biased second stage and an NMOS follower on OUT, and `amp_feedback` (`ip/amp_feedback.spice`), the rppd divider to VCM with its lead capacitor. Both leaves are drawn. |
+| `comp` | `ip/comp.spice` | PMOS preamplifier with an auxiliary pair on two hold capacitors, a gain resistor switched in while counting, an auto-zero gain stage, hysteresis on the falling trip point, 2 pF on VTH, and an inverter chain. |
 | `inj` | `ip/inj.spice` | Two 0.25 pF units on the pad, each driven by its own inverter. |
 | `bias` | `ip/bias.spice` | NMOS mirror of the 10 uA bench current to the amplifier and comparator. |
 | `core` | `ip/core.spice` | The analog top, with kit standard-cell buffers on every digital input. |
@@ -39,52 +39,84 @@ impedances (`sources.spice`), and the logic with its clock and reset (`logic.spi
 
 ## Results
 
-Every figure below comes from one sign-off run of this design, `signoff run signoff/quench.toml`
-on 2026-12-22 (CI's command, in a clean clone), read from its `report.json` and run folders.
-Every figure is from the schematic with estimated wire loads unless it says model; no layout is
-drawn yet, so rows that the specification judges on the extracted core are shown on the
-schematic. The worst corner is given, with mismatch where the row asks for it.
+The figures below come from one sign-off run, `signoff run signoff/quench.toml` at commit
+0303a36 on 2026-12-23, in the working tree, read from its `report.json`. pzc, amp_ota and
+amp_feedback are simulated from their extracted layouts (Magic, capacitance only) in every bench,
+and the comparator, injector, bias and standard cells from their schematics. The worst corner is
+given, with mismatch where the row asks for it. One ff_hot sample of the threshold bench stopped there
+with a time step too small, so the bench got back its 0.1 ns step and ff_hot was run again
+(`signoff sim signoff/quench.toml threshold --corner ff_hot`, 20 samples); the ff_hot threshold
+below comes from that run.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | schematic, `frontend` |
-| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner | schematic, `frontend` |
-| Pairs, test charges 200 ns apart | under 5 % | 0.11 % (ss_cold) | schematic, `frontend` |
-| Stretch: pairs at 100 ns | 2 pulses, under 5 % | 2 pulses, 4.4 % (ss_cold) | schematic, `frontend` |
-| Timing, avalanche to output edge | under 6 ns | 5.96 ns (ss_cold), 5.12 ns (tt) | schematic, `frontend` |
-| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 14.5 % worst (ss_cold, RQ CD 0.7) | schematic with mismatch, `calibrate` |
-| Calibration time | under 20 us | 17.1 us worst | schematic with mismatch, `calibrate` |
-| Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 2.4 %, 18.6 us (tt) | schematic, `calibrate` |
-| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.64 to +0.61 mV (ff_hot) | schematic with mismatch, `decision` |
-| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 79.3 to 123.7 mV (ss_cold) | schematic with mismatch, `threshold` |
-| Power at 1.2 V, 27 C, tt | under 3.5 mA | 1.66 mA | schematic, `power` |
-| Fast pole at codes 0 and 31 | 20 to 35 ns | 20.7 ns (ff_hot) to 33.9 ns (ss_cold) | schematic, `network` |
-| Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.60 (ss_cold), 1.47 (ff_hot) | schematic, `network` |
-| Attenuation at code 16 | 10 to 14 | 11.9 | schematic, `network` |
-| Stability, amplifier and auto-zero loops | at least 45 deg | 55.3 deg (ff_hot) | schematic, `stability` |
-| Counting at 1 Mcps | at least 75 % | 89.3 % (ss_cold) | model, `model` |
-| Stretch: counting at 2 Mcps | at least 70 % | 78.6 % (ss_cold) | model, `model` |
-| Model against transistors, compensated recovery | within 15 % | 2.3 % (ff_hot) | model and schematic, `model` |
+| Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | extracted pzc and amp, `frontend` |
+| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner | extracted pzc and amp, `frontend` |
+| Pairs, test charges 200 ns apart | under 5 % | 0.30 % (ff_hot) | extracted pzc and amp, `frontend` |
+| Stretch: pairs at 100 ns | 2 pulses, under 5 % | 1 pulse at ss_cold (missed), 2.4 % (ss_cold) | extracted pzc and amp, `frontend` |
+| Timing, avalanche to output edge | under 6 ns | 5.67 ns (ss_cold), 3.90 ns (ff_hot) | extracted pzc and amp, `frontend` |
+| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 15.2 % worst (ss_cold, RQ CD 1.3) | extracted pzc and amp with mismatch, `calibrate` |
+| Calibration time | under 20 us | 17.1 us worst | extracted pzc and amp with mismatch, `calibrate` |
+| Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 1.3 %, 18.6 us (tt) | extracted pzc and amp, `calibrate` |
+| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.39 to +0.46 mV (ff_hot) | extracted pzc and amp with mismatch, `decision` |
+| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 72.1 to 128.6 mV (tt), 84.3 to 132.9 mV (ss_cold); 57.9 to 120.9 mV at ff_hot, missed and listed | extracted pzc and amp with mismatch, `threshold` |
+| Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.29 mA | extracted pzc and amp, `power` |
+| Fast pole at codes 0 and 31 | 20 to 35 ns | 21.8 ns (ff_hot) to 31.7 ns (ss_cold) | extracted pzc and amp, `network` |
+| Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.63 (ss_cold), 1.47 (ff_hot) | extracted pzc and amp, `network` |
+| Attenuation at code 16 | 10 to 14 | 11.8 | extracted pzc and amp, `network` |
+| Stability, amplifier and auto-zero loops | at least 45 deg | 57.3 deg (ff_hot) | extracted amp, `stability` |
+| Counting at 1 Mcps | at least 75 % | 86.9 % (ss_cold) | model, `model` |
+| Stretch: counting at 2 Mcps | at least 70 % | 74.3 % (ss_cold) | model, `model` |
+| Model against transistors, compensated recovery | within 15 % | 6.5 % (ff_hot) | model and extracted pzc and amp, `model` |
 | Logic bench around the model, reset test, sequence | 0 | 0, 0, 0 | `logic` |
 | Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.46, 0.28, 9.78, 0.12 ns | `flow` |
 
-Two project rows are not met and stand on the pending list. The decision residual reaches
-0.64 mV at 3 sigma against the 0.35 mV that the calibration is designed to, and the noise at
-the decision is about 0.9 mV at 3 sigma (an estimate from `.noise`) against 0.3 mV. The
-calibration row still closes with room, because the worst zero error is 14.5 %.
+The drawn blocks have their own configurations, which end SIGNOFF PASS: `signoff/pzc.toml` holds
+the fast pole on the extracted network alone (21.7 to 31.6 ns), and `signoff/amp.toml` the phase
+margin of the extracted amplifier loop (57.3 deg at ff_hot, 67.2 at tt, 75.0 at ss_cold). Both
+are clean in the kit's KLayout DRC and match in LVS, and `signoff/pzc.toml` plants a layout
+fault, a missing via between the bit switches and X, which LVS catches.
+
+The `frontend` bench splits the worst delay where OUTA crosses VTH. At ss_cold the worst
+avalanche comes 1.0 us after the previous one, and the sign-off run splits it into 3.98 ns from the trigger to OUTA crossing VTH (pad, network
+and amplifier) and 1.69 ns from there to OUT. The same design on the schematic took 5.32 ns at
+ss_cold (one `frontend` run outside CI), so the aim of at most 5.0 ns on the schematic, which
+leaves 1 ns for extraction and mismatch, is not reached.
+
+The threshold row misses at ff_hot with the amplifier extracted. On the schematic, which the
+specification names for this row, the same 20 samples give 74.2 to 118.9 mV at ff_hot (mean
+96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`); extracted, the mean falls to
+89 mV and the sigma grows from 7.5 to 10.5 mV, for a reason not found yet. It stands on the
+pending list.
+
+Three project rows are not met either and stand on the pending list. The comparator's first stage runs
+in triode (least vds - vdsat of -56 mV at ss_cold and -126 mV at ff_hot), the decision residual
+reaches 0.46 mV at 3 sigma (ff_hot) against the 0.35 mV that the calibration is designed to, and the noise
+at the decision is 1.15 to 1.32 mV at 3 sigma (an estimate from `.noise`) against 0.3 mV. The
+calibration row still closes with room, because the worst zero error is 15.2 %. The amplifier's
+devices keep at least 56 mV over vdsat at every corner (xm1 at ff_hot), from a copy of
+`benches/headroom.sp` that lists them, run once on the amplifier's schematic outside CI, because
+the sign-off run cannot probe them by name on the extracted netlist.
+
+| pzc | amp_ota | amp_feedback |
+|---|---|---|
+| ![pzc layout](doc/layout_pzc.png) | ![amp_ota layout](doc/layout_amp_ota.png) | ![amp_feedback layout](doc/layout_amp_feedback.png) |
+
+The layout pictures are drawn by `layout/picture.py` (`make pictures`) from the GDS that
+`layout/draw.py` writes.
 
 ![Calibration from reset, then a burst, at tt](doc/frontend_tt.png)
 
 The plot is drawn by `tools/plot_frontend.py` from the table that the `frontend` bench writes
-(schematic, tt). The trim code ends at 9 and every avalanche of the burst gives one pulse;
-the extra pulses before `done` are the comparator's response to auto-zero and CAL, which the
-logic ignores.
+(extracted pzc and amp, tt, from the sign-off run above). The trim code ends at 9 and every avalanche of
+the burst gives one pulse; the extra pulses before `done` are the comparator's response to
+auto-zero and CAL, which the logic ignores.
 
 ## Running
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Verilator, Icarus
-Verilog, Python 3, the stock OpenROAD flow under `$FLOW_HOME`, and `signoff`, the sign-off
-command installed on the machine. `signoff` judges every row of the specification; its last
+Verilog, Python 3, KLayout's Python module (`$PYTHON_EXE`, or `python3`), the stock OpenROAD
+flow under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. `signoff` judges every row of the specification; its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, `signoff/pending`.
 
@@ -95,8 +127,10 @@ make tt      # the whole circuit at the typical corner: calibration from reset, 
 make test    # unit tests, logic tests, then signoff run on every configuration, and the pending list
 ```
 
+Both draw the layouts first (`make layout`, which runs `layout/draw.py` into `build/gds/`).
 `make test` is what CI runs (`.ci/run`). A single bench at one corner, while designing:
-`signoff sim signoff/quench.toml BENCH --corner tt`.
+`signoff sim signoff/quench.toml BENCH --corner tt`, and `--schematic` to simulate the drawn
+blocks from their schematics.
 
 The design review of the plan, with the test that covers each finding, is in
 `doc/design_review.rst`, the failures met while designing are in `doc/failures.md`, and the

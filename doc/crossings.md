@@ -1,13 +1,27 @@
 # Runs at the crossings of the ranges
 
-The three sign-off corners pair slow transistors with low supply and cold, and fast transistors with high supply and heat. The shortest benches were also run once, outside CI, where the ranges cross. Each run below is `signoff sim signoff/quench.toml BENCH --corner CORNER --at vdd=V` on the schematic, nominal devices.
+The three sign-off corners pair slow transistors with low supply, cold and worst-case passives, and fast transistors with high supply, heat and best-case passives. The shortest benches were also run once, outside CI, where the ranges cross: typical transistors with either set of passives, slow and fast transistors with the opposite passives, and fast transistors hot at 1.08 V. The corners are those of `signoff/quench.toml` with these five added, and each run is `signoff sim build/cross.toml BENCH --corner CORNER --samples 0`, with pzc, amp_ota and amp_feedback extracted and the other blocks on the schematic, nominal devices.
 
-| Bench | Corner and supply | Figure | Limit | Result |
-|---|---|---|---|---|
-| stability | ff_hot at 1.08 V | worse phase margin of the two loops | at least 45 deg | 56.5 deg |
-| stability | ss_cold at 1.32 V | worse phase margin of the two loops | at least 45 deg | 61.3 deg |
-| network | ff_hot at 1.08 V | fast pole at codes 0 and 31 | 20 to 35 ns | 20.7 to 23.3 ns |
-| network | ff_hot at 1.08 V | zero ratio at code 0 and 31 | at most 0.70, at least 1.30 | 0.25, 1.47 |
-| threshold | ff_hot at 1.08 V | pad step that counts, code 16 | 65 to 135 mV | 100.8 mV (nominal, no mismatch) |
+| Corner | Transistors, supply, temperature, passives |
+|---|---|
+| tt_wcs | tt, 1.2 V, 27 C, wcs |
+| tt_bcs | tt, 1.2 V, 27 C, bcs |
+| ss_cold_bcs | ss, 1.08 V, -20 C, bcs |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs |
+| ff_hot_low | ff, 1.08 V, 85 C, bcs |
 
-Passives against transistors (tt transistors with wcs or bcs passives, and the reverse) were not run, and neither was the frontend bench at a crossing.
+| Figure | Limit | tt_wcs | tt_bcs | ss_cold_bcs | ff_hot_wcs | ff_hot_low |
+|---|---|---|---|---|---|---|
+| fast pole at codes 0 and 31 (ns) | 20 to 35 | 31.8, 31.9 | 21.5, 21.6 | 21.4, 21.5 | 32.3, 32.3 | 21.8, 21.9 |
+| zero ratio at code 0 | at most 0.70 | 0.566 | 0.300 | 0.331 | 0.498 | 0.265 |
+| zero ratio at code 31 | at least 1.30 | 3.12 | 1.66 | 1.84 | 2.75 | 1.47 |
+| attenuation at code 16 | 10 to 14 | 11.89 | 11.77 | 11.78 | 11.94 | 11.84 |
+| amplifier and auto-zero phase margins (deg) | at least 45 | 73.8, 58.9 | 59.5, 59.7 | 60.8, 59.6 | 71.7, 64.8 | 56.0, 68.7 |
+| threshold at the pad, code 16 (mV) | 65 to 135 | 103.6 | 101.7 | 107.0 | 93.8 | 99.7 |
+| decision offset (mV) | within 1.2 | 0.05 | 0.03 | 0.03 | 0.10 | 0.14 |
+| decision noise, 3 sigma, estimate (mV) | at most 0.3 | 1.14 | 1.16 | 1.16 | 1.28 | 1.43 |
+| comparator headroom (mV) | at least 50 | -77 | -71 | -55 | -131 | -121 |
+
+The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.13 % (200 ns) and 0.83 % (100 ns) apart, and a worst delay of 4.13 ns (final code 18).
+
+Every row that the sign-off corners meet is met at the crossings too, with the same margins within a few percent, so no crossing needed a row of its own. The comparator's headroom and the decision noise miss at every crossing as they do at the sign-off corners, and both stand on the pending list.
