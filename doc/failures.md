@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. A shunt of 1 TOhm on every node (`rshunt=1e12`) cured the nominal runs, but under mismatch 9 of 60 threshold runs and 1 of 30 calibration runs at ss_cold still failed. The threshold and power benches now auto-zero the comparator for the first 50 ns, as at power-up, so that the holds start defined, and the sign-off options carry `rshunt=1e10`, which the failing samples all passed. A 10 GOhm shunt droops a 1 pF hold at 0.32 V by about 32 uV/us, equally on both holds, which the auxiliary pair rejects as common mode.
 
-**Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch samples gave 74.2 to 118.9 mV at 3 sigma on the schematic but 57.9 to 120.9 mV with pzc and the amplifier extracted: the mean fell from 96.5 to 89 mV and the sigma grew from 7.5 to 10.5 mV. The extraction adds only capacitance, so the shift points at the per-finger devices of the extracted amplifier, whose mismatch and offset are drawn finger by finger. Not fixed; the row is on the pending list.
+**Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch samples gave 74.2 to 118.9 mV at 3 sigma on the schematic but 57.9 to 120.9 mV with pzc and the amplifier extracted: the mean fell from 96.5 to 89 mV and the sigma grew from 7.5 to 10.5 mV. The extraction adds only capacitance. One candidate, not checked yet, is that the extracted amplifier has one device a finger, each with its own mismatch draw. Not fixed; the row is on the pending list.
 
 **One threshold sample stopped with a time step too small** at ff_hot, 11 ns after the avalanche, when the bench's step was allowed to grow to 1 ns. The bench keeps its 0.1 ns step.
 
