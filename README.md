@@ -83,10 +83,12 @@ and amplifier) and 1.69 ns from there to OUT. The same design on the schematic t
 ss_cold (one `frontend` run outside CI), so the aim of at most 5.0 ns on the schematic, which
 leaves 1 ns for extraction and mismatch, is not reached.
 
-The threshold row misses at ff_hot with the amplifier extracted. On the schematic, which the
-specification names for this row, the same 20 samples give 74.2 to 118.9 mV at ff_hot (mean
-96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`); extracted, the mean falls to
-89 mV and the sigma grows from 7.5 to 10.5 mV, for a reason not found yet. It stands on the
+The threshold row misses at ff_hot with pzc and amp extracted. On the schematic, which the
+specification names for this row, 20 samples with the same seeds give 74.2 to 118.9 mV at
+ff_hot (mean 96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`). With pzc and amp
+extracted the mean falls to 89 mV and the sigma grows from 7.5 to 10.5 mV, for a reason not
+found yet. The extracted netlists hold other devices, so the same seeds draw other mismatch,
+and part of the difference may be the draw. It stands on the
 pending list.
 
 Three project rows are not met either and stand on the pending list. The comparator's first stage runs
