@@ -44,9 +44,9 @@ The figures below come from one sign-off run, `signoff run signoff/quench.toml` 
 amp_feedback are simulated from their extracted layouts (Magic, capacitance only) in every bench,
 and the comparator, injector, bias and standard cells from their schematics. The worst corner is
 given, with mismatch where the row asks for it. One ff_hot sample of the threshold bench stopped there
-with a time step too small, so the bench got back its 0.1 ns step and ff_hot was run again
-(`signoff sim signoff/quench.toml threshold --corner ff_hot`, 20 samples); the ff_hot threshold
-below comes from that run.
+with a time step too small, so the bench got back its 0.1 ns step, and the threshold figures
+below come from the clean-clone CI run of commit bc72cec (`.ci/run`, 43 min on 8 cores), which
+gave every other figure of this table again.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -59,7 +59,7 @@ below comes from that run.
 | Calibration time | under 20 us | 17.1 us worst | extracted pzc and amp with mismatch, `calibrate` |
 | Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 1.3 %, 18.6 us (tt) | extracted pzc and amp, `calibrate` |
 | Decision, 20 samples | within 1.2 mV, 3 sigma | -0.39 to +0.46 mV (ff_hot) | extracted pzc and amp with mismatch, `decision` |
-| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 72.1 to 128.6 mV (tt), 84.3 to 132.9 mV (ss_cold); 57.9 to 120.9 mV at ff_hot, missed and listed | extracted pzc and amp with mismatch, `threshold` |
+| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 72.9 to 128.7 mV (tt), 82.8 to 134.4 mV (ss_cold); 57.9 to 120.9 mV at ff_hot, missed and listed | extracted pzc and amp with mismatch, `threshold` |
 | Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.29 mA | extracted pzc and amp, `power` |
 | Fast pole at codes 0 and 31 | 20 to 35 ns | 21.8 ns (ff_hot) to 31.7 ns (ss_cold) | extracted pzc and amp, `network` |
 | Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.63 (ss_cold), 1.47 (ff_hot) | extracted pzc and amp, `network` |
