@@ -139,7 +139,7 @@ that cut, nominal devices.
        135 mV even in weak inversion), so the second stage now drives an inner node one Vgs
        higher and an NMOS follower with a 330 Ohm rppd pull-down drives OUT. The pair is
        300u/1.5u for headroom at ff_hot and the loads 156u/4.2u for matching. The DC loop gain
-       is 44.8 to 48.3 dB. The amplifier's devices are probed on the schematic, because the
+       is 44.8 to 48.3 dB (schematic, nominal, a scratch run while designing). The amplifier's devices are probed on the schematic, because the
        extracted netlist numbers them anew.
      - ``headroom`` row; ``stability`` row
    * - D3
@@ -149,7 +149,8 @@ that cut, nominal devices.
      - serious
      - VTH decoupled on chip by 2 pF. The comparator's first stage rests nearer balance while
        counting (switched 2.6 kOhm across its outputs) and its second stage is twice as wide,
-       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to about 1.7 ns.
+       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to 1.69 ns (sign-off
+       run of commit 0303a36, extracted pzc and amp).
        The amplifier's share grew with the follower output stage, so the 5.0 ns aim at
        ss_cold is not reached (see the README).
      - ``timing`` row; the ``frontend`` bench prints the split at OUTA crossing VTH and the

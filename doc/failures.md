@@ -71,7 +71,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Layout rows overlapped.** The script stepped each row by the previous row's height, so the rows overlapped and LVS found tail and pg shorted to VDD. Fixed by placing each row from its own height.
 
-**DRC found LU.a, LU.b, Cnt.g, M3.d and M4.d.** One substrate tap a row left devices more than 20 um from a tap, a gate contact is wider than a 0.13 um gate, and single-via stacks broke the minimum area on Metal3 and Metal4. Fixed with taps every four units, a poly strap 0.1 um longer at each end and 2 by 2 via stacks.
+**DRC found LU.a, LU.b, Cnt.g, M3.d and M4.d.** One substrate tap a row left devices more than 20 um from a tap, a gate contact is wider than a 0.13 um gate, and single-via stacks broke the minimum area on Metal3 and Metal4. Fixed with taps every four units, a poly strap 0.1 um longer at each end and 2 by 2 via stacks. LU.a came back when the tail grew to 44 fingers in one unit, and the tail is now drawn as two units of 22 fingers with a tap between them.
 
 ## Whole circuit
 
@@ -90,6 +90,10 @@ Each entry is a failure met while designing, with its cause and the fix that the
 **The calibrate bench was refused by the sign-off tool** because the parameter of the reset-phase row appeared only deep inside a ternary expression, where the tool does not see it used. The deck now takes `reset_after={reset_after_us}` in a line of its own.
 
 **A behavioural comparator stopped the frontend transient with 'timestep too small'.** Its tanh gain of 1e4 switched faster than the solver could follow. It served only to try the system before the comparator existed, and was replaced there by a softer gain and an output RC.
+
+**The drawn amplifier leaves were simulated from their schematics.** With `ip/amp.spice` given through `[spice] include`, the sign-off tool did not see that the benches use amp_ota and amp_feedback, and the network bench stopped on an unknown subcircuit. Fixed by splitting the amplifier into `ip/amp.spice` (the level above) and one file for each leaf, with every bench including `ip/amp.spice` itself.
+
+**The decision bench's step bracket was too narrow for the tails.** At code 8 the avalanche's own tail at the sample is -1.3 mV (ss_cold) to +2.2 mV (ff_hot), so a +-3 mV bracket of the step left too little room for the mismatch samples. The bracket is +-5 mV, bisected in 9 steps to 20 uV.
 
 ## Model
 
