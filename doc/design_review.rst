@@ -139,9 +139,11 @@ that cut, nominal devices.
        135 mV even in weak inversion), so the second stage now drives an inner node one Vgs
        higher and an NMOS follower with a 330 Ohm rppd pull-down drives OUT. The pair is
        300u/1.5u for headroom at ff_hot and the loads 156u/4.2u for matching. The DC loop gain
-       is 44.8 to 48.3 dB (schematic, nominal, a scratch run while designing). The amplifier's devices are probed on the schematic, because the
-       extracted netlist numbers them anew.
-     - ``headroom`` row; ``stability`` row
+       is 44.8 to 48.3 dB (schematic, nominal, a scratch run while designing). The
+       amplifier's devices are probed on the schematic, because the extracted netlist numbers
+       them anew.
+     - ``stability`` row; a schematic run of a copy of the ``headroom`` bench that lists the
+       amplifier's devices, outside CI (least 56 mV, README)
    * - D3
      - An avalanche 1.0 us after the previous one took 6.02 ns at ss_cold, against the 6 ns
        row, with extraction still to come. VTH had no decoupling and was kicked by 2.5 to
