@@ -1,4 +1,4 @@
-headroom: least vds over vdsat of the comparator's first stage and auto-zero stage
+headroom: least vds over vdsat in the comparator's first stage and auto-zero stage
 .include ../ip/core.spice
 .include ../ip/amp.spice
 .include ../bench/spad.spice
@@ -22,9 +22,13 @@ xload out_load out vdd 0 sg13g2_buf_1
 
 .control
 * The amplifier is simulated from its layout, whose devices the extractor numbers anew,
-* so only the comparator is probed by name.
+* so only the comparator is probed by name. The auto-zero stage is probed while it runs.
+* Its mirrors are stacks of two long devices, and only the upper device of each
+* stack needs to be saturated.
 set nmos = ( xcore.xcomp.xpre.xm3 xcore.xcomp.xpre.xm4 )
-set pmos = ( xcore.xcomp.xpre.xmtail xcore.xcomp.xpre.xm1 xcore.xcomp.xpre.xm2 xcore.xcomp.xpre.xc1 xcore.xcomp.xpre.xc2 xcore.xcomp.xpre.xmatail xcore.xcomp.xpre.xma xcore.xcomp.xpre.xmb )
+set pmos = ( xcore.xcomp.xpre.xmtail xcore.xcomp.xpre.xm1 xcore.xcomp.xpre.xm2 xcore.xcomp.xpre.xmatail xcore.xcomp.xpre.xma xcore.xcomp.xpre.xmb )
+set az_nmos = ( xcore.xcomp.xaz.xmzdc xcore.xcomp.xaz.xmzmc )
+set az_pmos = ( xcore.xcomp.xaz.xmzt xcore.xcomp.xaz.xmz1 xcore.xcomp.xaz.xmz2 )
 let least = 1
 
 * auto-zero at the operating point, then counting, then CAL raised
@@ -32,10 +36,14 @@ let phase = 0
 while phase lt 3
   if phase eq 0
     set state = az
+    set nmos_now = ( $nmos $az_nmos )
+    set pmos_now = ( $pmos $az_pmos )
     op
   end
   if phase eq 1
     set state = count
+    set nmos_now = ( $nmos )
+    set pmos_now = ( $pmos )
     tran 1n 500n
   end
   if phase eq 2
@@ -44,14 +52,14 @@ while phase lt 3
     tran 1n 500n
   end
   let state_least = 1
-  foreach device $nmos
+  foreach device $nmos_now
     let margin = @n.{$device}.nsg13_lv_nmos[vds] - @n.{$device}.nsg13_lv_nmos[vdss]
     if margin lt state_least
       let state_least = margin
       set tightest = $device
     end
   end
-  foreach device $pmos
+  foreach device $pmos_now
     let margin = @n.{$device}.nsg13_lv_pmos[vds] - @n.{$device}.nsg13_lv_pmos[vdss]
     if margin lt state_least
       let state_least = margin

@@ -5,7 +5,7 @@ xpre INP VTH HA HB STEER STEERB HYSTB D1 D2 CM IB VDD VSS comp_pre
 xaz D1 D2 HA HB AZ CAL STEER STEERB IB VDD VSS comp_az
 xout D1 D2 CM HYST HYSTB OUT VDD VSS comp_out
 xwires D1 D2 HA HB OUT VSS comp_wires
-xcvth VTH VSS cap_cmim w=37u l=37u                  ; 2 pF holds VTH against the kick of the pair at a trip
+xcvth VTH VSS cap_cmim w=58u l=58u                  ; 5 pF holds VTH against the kick of the pair at a trip
 .ends
 
 * first stage
@@ -16,16 +16,11 @@ xmbias IB IB VDD VDD sg13_lv_pmos w=8u l=1u          ; wide 10 uA diode keeps ev
 xmtail S IB VDD VDD sg13_lv_pmos w=8u l=1u m=70      ; 700 uA, gm of the main pair sets the count delay
 
 * main pair
-xm1 MD1 INP S VDD sg13_lv_pmos w=440u l=0.25u ng=40  ; 110 um2 for 0.21 mV sigma, short for gm
-xm2 MD2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40  ; 110 um2 for 0.21 mV sigma, short for gm
-
-* cascodes
-* The cascodes keep the drain capacitance of the main pair off D1 and D2. Each sits
-* in its own well with the body on its source. Note that with the gates at VSS
-* the main pair is left 0.07 to 0.14 V of drain-source voltage, which is below its
-* vdsat at every corner.
-xc1 D1 VSS MD1 MD1 sg13_lv_pmos w=60u l=0.13u ng=8   ; 60 um trades gain at ff_hot against load on D1
-xc2 D2 VSS MD2 MD2 sg13_lv_pmos w=60u l=0.13u ng=8   ; matches xc1
+* The pair drives D1 and D2 directly. A cascode under it leaves too little between
+* S and VSS at ff_hot (0.61 V for pair, cascode and load), and the switched 2.6 kOhm
+* below sets the counting time constant, so the pair's drain capacitance costs little.
+xm1 D1 INP S VDD sg13_lv_pmos w=440u l=0.25u ng=40   ; 110 um2 for 0.21 mV sigma, short for gm
+xm2 D2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40   ; 110 um2 for 0.21 mV sigma, short for gm
 
 * loads
 * The load gates sit on the resistor midpoint, which makes the loads look inductive
@@ -34,11 +29,17 @@ xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.
 xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.47 V
 xr1 D1 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 xr2 D2 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
-xm5 D1 D2 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
-xm6 D2 D1 VSS VSS sg13_lv_nmos w=3.75u l=1u          ; cancels part of the load conductance for a gain of 20 at ff_hot
+
+* decision gain
+* The short pair has a low output resistance, so a cross-coupled pair cancels part
+* of the load conductance for a gain of 23 to 39 in auto-zero and CAL. It is off
+* while counting, where it would slow the stage.
+xm5 D1 D2 XS VSS sg13_lv_nmos w=5u l=1u              ; gain of 23 at ff_hot, well short of a latch
+xm6 D2 D1 XS VSS sg13_lv_nmos w=5u l=1u              ; matches xm5
+xsx XS STEER VSS VSS sg13_lv_nmos w=4u l=0.13u       ; on with the auxiliary pair
 
 * counting gain
-* While counting, 2.6 kOhm across D1 and D2 cuts the first-stage gain to about 9,
+* While counting, 2.6 kOhm across D1 and D2 cuts the first-stage gain to 7 to 10,
 * so the stage rests closer to balance and recovers faster. It is open during
 * auto-zero and CAL, where the decision needs the full gain.
 xrk1 D1 K1 VSS rppd w=0.5u l=5u                      ; 1.3 kOhm
@@ -53,10 +54,10 @@ xmb XB HB SA SA sg13_lv_pmos w=128u l=0.5u ng=16     ; wide and short for AZ loo
 * drain current steering
 * The steering switches run as cascodes with their gates at a rail, so XA and XB
 * stay at the same level in both states and the aux drains kick nothing onto the holds.
-xs1 D1 STEERB XA XA sg13_lv_pmos w=8u l=0.13u        ; cascode for the 120 uA aux tail
-xs2 VSS STEER XA XA sg13_lv_pmos w=8u l=0.13u        ; matches xs1
-xs3 D2 STEERB XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
-xs4 VSS STEER XB XB sg13_lv_pmos w=8u l=0.13u        ; matches xs1
+xs1 D1 STEERB XA XA sg13_lv_pmos w=32u l=0.13u ng=4 ; four fingers, low Vsg leaves the aux pair its vds
+xs2 VSS STEER XA XA sg13_lv_pmos w=32u l=0.13u ng=4 ; matches xs1
+xs3 D2 STEERB XB XB sg13_lv_pmos w=32u l=0.13u ng=4 ; matches xs1
+xs4 VSS STEER XB XB sg13_lv_pmos w=32u l=0.13u ng=4 ; matches xs1
 
 * hysteresis
 xmhyst SH IB VDD VDD sg13_lv_pmos w=8u l=1u          ; 10 uA into D2 is about 2 mV at INP
@@ -90,9 +91,9 @@ xisn STEER STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives four switch gates
 
 * gain stage
 xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA puts the loop crossover near 4 MHz
-xmzen ZS AZDB ZT VDD sg13_lv_pmos w=1u l=0.13u       ; enable
-xmz1 Z D2 ZS ZS sg13_lv_pmos w=16u l=0.5u           ; 8 um2, low Vsg leaves the tail its headroom at ss_cold
-xmz2 P D1 ZS ZS sg13_lv_pmos w=16u l=0.5u           ; matches xmz1
+xmzen ZS AZDB ZT VDD sg13_lv_pmos w=4u l=0.13u       ; enable, wide for a small drop
+xmz1 Z D2 ZS ZS sg13_lv_pmos w=24u l=0.5u ng=2      ; 12 um2, low Vsg leaves the tail its headroom at ss_cold
+xmz2 P D1 ZS ZS sg13_lv_pmos w=24u l=0.5u ng=2      ; matches xmz1
 * The NMOS mirror is stacked because a single long device has a poor output
 * resistance here, and the loop gain would drop under 100 at ff_hot.
 xmzd PM P VSS VSS sg13_lv_nmos w=1u l=4u             ; lower half of the stack
@@ -102,7 +103,7 @@ xmzmc Z P ZM VSS sg13_lv_nmos w=1u l=4u              ; upper half, shields ZM fr
 
 * hold reference
 xmref VR IB VDD VDD sg13_lv_pmos w=4u l=1u           ; 5 uA
-xrref VR VSS VSS rppd w=0.5u l=123u                  ; 64 kOhm gives about 0.32 V at every corner
+xrref VR VSS VSS rppd w=0.5u l=117u                  ; 61 kOhm gives about 0.31 V at every corner
 
 * hold switches
 * Both holds see the same switch and dummy, so injection is mostly common mode.

@@ -42,9 +42,15 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way, and their ramp delays are kept with the timing row on the pending list.
 
-**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.62 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. Removing the cascodes saturates the pair but doubles the capacitance on D (210 to 423 fF) and the counting time constant goes from 0.8 to 2.4 to 3.3 ns. A folded cascode (NMOS sinks and cascodes, PMOS loads) reached a CAL gain of 41 with 188 fF on D in a scratch deck, but its auxiliary path was 0.15 V short at ff_hot and its flipped second stage took 8.5 ns. Not fixed; the headroom row is pending.
+**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg from 0.55 to 0.9 V and neither the auto-zero stage nor the NMOS second stage works over that range. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. The least margin over vdsat is now 61 to 79 mV in the `headroom` bench.
 
-**Auto-zero tail in triode at ss_cold** (vds 146 mV against a vdsat of 162 mV). The 4u/2u auto-zero pair needed 0.47 V of Vsg on top of D at 0.465 V. Fixed with a 16u/0.5u pair of the same area, which also raised the auto-zero loop gain to 56.9 dB.
+**CAL gain of 12 at ff_hot without the cascodes.** The 0.25 um pair's own output resistance loads D once its drain is no longer shielded, and the residual offset after auto-zero grew from about 0.14 to 0.25 mV sigma at ff_hot. The always-on cross-coupled pair had made the counting stage 0.3 ns slower. Fixed with a 5u/1u cross-coupled pair switched on with the auxiliary pair (auto-zero and CAL only), which gives a CAL gain of 23 (ff_hot), 32 (tt) and 39 (ss_cold) and a counting gain of 7 to 10.
+
+**Auxiliary pair at the edge of triode.** Without the cascodes the auxiliary drains reach D through the steering switches, and xmb had -23 mV of margin at ff_hot. Note that one 32 um finger of sg13_lv_pmos at 0.13 um gave a 50 mV higher Vsg than four 8 um fingers, which made it worse. Fixed with four 8 um fingers per steering switch and a hold reference of 0.31 V (61 kOhm), for at least 59 mV on the auxiliary tail and pair at every corner.
+
+**VTH kicked by up to 2.8 mV before the crossing.** Without the cascodes, the pair's gate-drain capacitance couples D2 onto VTH while OUTA approaches it, and the ss_cold delay grew by 0.15 ns. Fixed with 5 pF of cap_cmim on VTH, which held the kick under 0.7 mV and gave 5.55 ns at ss_cold on the schematic.
+
+**Auto-zero tail in triode at ss_cold** (vds 146 mV against a vdsat of 162 mV). The 4u/2u auto-zero pair needed 0.47 V of Vsg on top of D at 0.465 V. Fixed with a 16u/0.5u pair of the same area, which also raised the auto-zero loop gain to 56.9 dB. Without the cascodes the margin fell to 52 mV at ss_cold, and a 24u/0.5u pair in two fingers with a 4 um enable switch brought it to 75 mV. A 16u/0.25u pair was worse (47 mV), since the short PMOS has a higher threshold.
 
 **Count delay of 2.4 ns in the comparator at ss_cold.** The high-gain first stage rested 119 mV from balance and slewed back before the second stage tripped. Fixed with 2.6 kOhm switched across D1 and D2 only while counting (gain about 9, open in auto-zero and CAL) and a second stage twice as wide, giving 1.7 to 2.1 ns.
 
