@@ -21,18 +21,34 @@ xcore pad vcm vth ibias low low low low high az low high low low out vdd 0 core
 xload out_load out vdd 0 sg13g2_buf_1
 
 .control
-save pad out vdd
 set low = 0.05
 set high = 0.6
 set tripped = 0
 set quiet = 0
+let half = @vdd[dc] / 2
 repeat 9
   let middle = ($low + $high) / 2
   alterparam excess = $&middle
   reset
+
+  * A run that counts stops 20 ns after OUT is high and the avalanche is quenched,
+  * because the pad peaks about 1 ns after the quench and nothing later changes the
+  * figures. A quiet run goes on to 400 ns. delete drops the saves as well.
+  delete all
+  save pad out vdd xspad.hold
+  stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
   tran 0.1n 400n
-  meas tran out_peak max v(out) from=100n to=400n
-  meas tran pad_peak max v(pad) from=100n to=400n
+  let last_time = time[length(time) - 1]
+  if last_time < 400n
+    delete all
+    let until = last_time + 20n
+    stop when time > $&until
+    resume
+    let last_time = time[length(time) - 1]
+  end
+
+  meas tran out_peak max v(out) from=100n to=$&last_time
+  meas tran pad_peak max v(pad) from=100n to=$&last_time
   meas tran pad_rest find v(pad) at=95n
   meas tran supply find v(vdd) at=95n
   let pad_step = pad_peak - pad_rest

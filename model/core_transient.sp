@@ -35,13 +35,29 @@ set low = 0.05
 set high = 0.6
 set tripped = 0
 set quiet = 0
+let half = @vdd[dc] / 2
 repeat 8
   let middle = ($low + $high) / 2
   alterparam excess = $&middle
   reset
+
+  * A run that counts stops 20 ns after OUT is high and the avalanche is quenched,
+  * as in benches/threshold.sp. delete drops the saves as well.
+  delete all
+  save pad out vdd xspad.hold
+  stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
   tran 0.1n 300n
-  meas tran out_peak max v(out) from=100n to=300n
-  meas tran pad_peak max v(pad) from=100n to=300n
+  let last_time = time[length(time) - 1]
+  if last_time < 300n
+    delete all
+    let until = last_time + 20n
+    stop when time > $&until
+    resume
+    let last_time = time[length(time) - 1]
+  end
+
+  meas tran out_peak max v(out) from=100n to=$&last_time
+  meas tran pad_peak max v(pad) from=100n to=$&last_time
   meas tran pad_rest find v(pad) at=95n
   meas tran supply find v(vdd) at=95n
   let pad_step = pad_peak - pad_rest
