@@ -82,69 +82,109 @@ let noise_3sigma_mv_est = 3 * noise_mv_est
 print ktc_mv_est noise_mv_est noise_3sigma_mv_est
 echo "ktc_mv_est and noise_mv_est are estimates from .noise, because ngspice devices are silent in transient"
 
-* bracket the step
+* bisection, 9 steps to 20 uV
 * Each run records the residue that OUTA carries at the sample over its level at
 * the end of auto-zero, which holds the avalanche's own tail besides the step.
+* The comparator flips near the step that cancels that tail, which the first run
+* (a step of 0) measures. Midpoints more than 0.5 mV from there are taken as
+* decided without a run, and rounds 9 and 10 run any end of the final bracket
+* that was only taken, the +-5 mV ends included. If one disagrees, the search is
+* repeated with every midpoint run.
 save v(out) v(vdd) v(inp)
-let lo = -5m
-let hi = 5m
-set lo = "$&lo"
-set hi = "$&hi"
 set ok = 1
+set margin = 0.5m
+set searching = 1
+while $searching
+  set lo = -5m
+  set hi = 5m
+  set lo_run = 0
+  set hi_run = 0
+  set agree = 1
+  let n = 0
+  while n lt 11
+    set run = 1
+    if n lt 9
+      let mid = ($lo + $hi)/2
+      set step = "$&mid"
+      if n gt 0
+        if mid lt $estimate - $margin
+          set run = 0
+          set lo = $step
+          set lo_run = 0
+        end
+        if mid gt $estimate + $margin
+          set run = 0
+          set hi = $step
+          set hi_run = 0
+        end
+      end
+    end
+    if n eq 9
+      set step = $lo
+      if $lo_run
+        set run = 0
+      end
+    end
+    if n eq 10
+      set step = $hi
+      if $hi_run
+        set run = 0
+      end
+    end
 
-alter vstepsize dc = $lo
-tran 0.2n $tstop 0 1n
-meas tran stored find v(inp) at=500n
-meas tran sampled find v(inp) at=$tlast
-let residue = sampled - stored
-let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
-let last = time[length(time)-1]
-set residuelo = "$&residue"
-set declo = "$&dec"
-set endlo = "$&last"
-destroy all
-alter vstepsize dc = $hi
-tran 0.2n $tstop 0 1n
-meas tran stored find v(inp) at=500n
-meas tran sampled find v(inp) at=$tlast
-let residue = sampled - stored
-let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
-let last = time[length(time)-1]
-set residuehi = "$&residue"
-set dechi = "$&dec"
-set endhi = "$&last"
-destroy all
-let bad = ($declo gt 0.5) or ($dechi lt 0.5) or ($endlo lt $tlast) or ($endhi lt $tlast)
-if bad
-  set ok = 0
-  echo "residue not bracketed by steps of +-5 mV or a run stopped early, no figure"
-end
+    if $run
+      alter vstepsize dc = $step
+      tran 0.2n $tstop 0 1n
+      meas tran stored find v(inp) at=500n
+      meas tran sampled find v(inp) at=$tlast
+      let residue = sampled - stored
+      let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
+      let last = time[length(time)-1]
+      if last lt $tlast
+        set ok = 0
+      end
+      if n eq 0
+        let estimate = $step - residue
+        set estimate = "$&estimate"
+      end
+      if n lt 9
+        if dec gt 0.5
+          set hi = $step
+          set hi_run = 1
+          set residuehi = "$&residue"
+        else
+          set lo = $step
+          set lo_run = 1
+          set residuelo = "$&residue"
+        end
+      end
+      if n eq 9
+        set residuelo = "$&residue"
+        if dec gt 0.5
+          set agree = 0
+        end
+      end
+      if n eq 10
+        set residuehi = "$&residue"
+        if dec lt 0.5
+          set agree = 0
+        end
+      end
+      destroy all
+    end
+    let n = n + 1
+  end
 
-* bisection, 9 steps to 20 uV
-let n = 0
-while n lt 9
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alter vstepsize dc = $mid
-  tran 0.2n $tstop 0 1n
-  meas tran stored find v(inp) at=500n
-  meas tran sampled find v(inp) at=$tlast
-  let residue = sampled - stored
-  let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
-  let last = time[length(time)-1]
-  if last lt $tlast
-    set ok = 0
+  set searching = 0
+  if not $agree
+    if $margin lt 1
+      set margin = 1
+      set searching = 1
+    else
+      set ok = 0
+      echo "residue not bracketed by steps of +-5 mV, no figure"
+    end
   end
-  let high = dec gt 0.5
-  if high
-    set hi = $mid
-    set residuehi = "$&residue"
-  else
-    set lo = $mid
-    set residuelo = "$&residue"
-  end
-  destroy all
-  let n = n + 1
 end
 
 if $ok
