@@ -65,10 +65,22 @@ xamp_div x_div outa_div vcm_div ib_div vdd 0 amp
 iamp_div ib_div 0 10u
 
 .control
+* The code sources are altered in place, since a reset per code would parse the
+* circuit again and solve its operating point from scratch.
+let supply = @vdd[dc]
+set supply = "$&supply"
 set code = 0
 repeat 32
-  alterparam code = $code
-  reset
+  let bit0 = $supply * (floor($code / 1) - 2 * floor($code / 2))
+  let bit1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  let bit2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  let bit3 = $supply * (floor($code / 8) - 2 * floor($code / 16))
+  let bit4 = $supply * (floor($code / 16) - 2 * floor($code / 32))
+  alter vb0 dc = bit0
+  alter vb1 dc = bit1
+  alter vb2 dc = bit2
+  alter vb3 dc = bit3
+  alter vb4 dc = bit4
   ac dec 30 1 1g
   let pole_db = vdb(x_pole)
   let zero_db = db(vhold#branch)

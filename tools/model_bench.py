@@ -126,24 +126,23 @@ def characterise(root, work, header, netlist):
     amplifier_deck = write_deck(root / "model/amplifier.sp", work,
                                 common + [root / "bench/sources.spice"])
 
-    # the sweep and the amplifier run side by side, the core waits for the code
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        network_job = pool.submit(ngspice, network_deck)
+    # The amplifier runs beside the sweep and then the core transient, which waits for
+    # the code from the sweep.
+    with ThreadPoolExecutor(max_workers=1) as pool:
         amplifier_job = pool.submit(ngspice, amplifier_deck)
-        network_text = network_job.result()
+        network_text = ngspice(network_deck)
+        table = model_fit.network_table(network_text)
+        code = model_fit.compensating_code(table)
+        core_deck = write_deck(root / "model/core_transient.sp", work,
+                               common + [root / "ip/core.spice", root / "bench/spad.spice",
+                                         root / "bench/sources.spice"], code)
+        core_text = ngspice(core_deck)
         amplifier_text = amplifier_job.result()
 
-    table = model_fit.network_table(network_text)
     amplifier = model_fit.named_figures(
         amplifier_text, "amplifier", ["gain", "tau", "slew", "clip_high", "clip_low"])
     comparator = model_fit.named_figures(
         amplifier_text, "comparator", ["rise_trip", "fall_trip", "reference"])
-    code = model_fit.compensating_code(table)
-
-    core_deck = write_deck(root / "model/core_transient.sp", work,
-                           common + [root / "ip/core.spice", root / "bench/spad.spice",
-                                     root / "bench/sources.spice"], code)
-    core_text = ngspice(core_deck)
     threshold = model_fit.pad_threshold(core_text)
     avalanche = waves.read_table(work / "avalanche.dat")
     time = waves.column(avalanche, "time")
