@@ -43,9 +43,21 @@ xlogic out search0 search1 search2 search3 search4 az cal hyst done vdd 0 logic 
 
 .control
 save xlogic.rst_n done search0 search1 search2 search3 search4
-* The step may grow to 2 ns between edges. A 0.2 ns cap gave the same code and
-* error at five times the run time.
-tran 0.2n 24u 0 2n
+* The step may grow to 5 ns between edges. A 2 ns cap gave the same codes and
+* errors at 1.2 times the run time, with calibration times 0.4 ns shorter, and a
+* 0.2 ns cap the same codes and errors at five times that.
+* pzcal holds the code from done until reset, so the run stops 100 ns after done
+* rises. delete drops the saves as well, so the AC run saves every node.
+stop when v(done) > 0.9
+tran 0.2n 24u 0 5n
+let last_time = time[length(time) - 1]
+if last_time < 24u
+  delete all
+  let until = last_time + 100n
+  stop when time > $&until
+  resume
+end
+delete all
 let last = length(time) - 1
 let found = (v(search4)[last] gt 0.6) * 16 + (v(search3)[last] gt 0.6) * 8 + (v(search2)[last] gt 0.6) * 4 + (v(search1)[last] gt 0.6) * 2 + (v(search0)[last] gt 0.6)
 let done_time = -1
