@@ -85,11 +85,14 @@ leaves 1 ns for extraction and mismatch, is not reached.
 
 The threshold row misses at ff_hot with pzc and amp extracted. On the schematic, which the
 specification names for this row, 20 samples with the same seeds give 74.2 to 118.9 mV at
-ff_hot (mean 96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`). With pzc and amp
-extracted the mean falls to 89 mV and the sigma grows from 7.5 to 10.5 mV, for a reason not
-found yet. The extracted netlists hold other devices, so the same seeds draw other mismatch,
-and part of the difference may be the draw. It stands on the
-pending list.
+ff_hot (mean 96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`), but that is a
+kinder draw, mostly of the comparator, rather than a better circuit. The extracted netlists
+hold more devices, and ngspice draws mismatch in netlist order, so the same seeds give every
+device after them another value. With the comparator drawn alike in both, the schematic misses
+the row too. Extraction itself lowers the nominal threshold by 3.1 mV, through the array's
+wiring capacitance, and narrows the amplifier's offset, and the comparator's offset is the
+larger part of the spread. The runs are in `doc/failures.md`, and the row stands on the pending
+list.
 
 Three project rows are not met either and stand on the pending list. The comparator's first stage runs
 in triode (least vds - vdsat of -56 mV at ss_cold and -126 mV at ff_hot), the decision residual

@@ -77,7 +77,25 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. A shunt of 1 TOhm on every node (`rshunt=1e12`) cured the nominal runs, but under mismatch 9 of 60 threshold runs and 1 of 30 calibration runs at ss_cold still failed. The threshold and power benches now auto-zero the comparator for the first 50 ns, as at power-up, so that the holds start defined, and the sign-off options carry `rshunt=1e10`, which the failing samples all passed. A 10 GOhm shunt droops a 1 pF hold at 0.32 V by about 32 uV/us, equally on both holds, which the auxiliary pair rejects as common mode.
 
-**Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch samples gave 74.2 to 118.9 mV at 3 sigma on the schematic but 57.9 to 120.9 mV with pzc and the amplifier extracted: the mean fell from 96.5 to 89 mV and the sigma grew from 7.5 to 10.5 mV. The extraction adds only capacitance. One candidate, not checked yet, is that the extracted amplifier has one device a finger, each with its own mismatch draw. Not fixed; the row is on the pending list.
+**Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch seeds gave 74.2 to 118.9 mV at 3 sigma on the schematic (mean 96.5, sigma 7.5 mV) but 57.9 to 120.9 mV with pzc and the amplifier extracted (mean 89.4, sigma 10.5 mV). Most of the difference is the draw. ngspice draws the kit's mismatch device by device in netlist order, and the extracted pzc holds 104 devices against 72 (the dummy units) and amp_ota 148 against 14 (one a finger), so with the same seed every comparator, bias and buffer device after them in `core` gets another value. We ran both again from a copy of `core` that places the comparator, bias and buffers first, so that each seed gives them the same offsets:
+
+| ff_hot, 20 samples, comparator drawn first | Schematic | Extracted |
+|---|---|---|
+| threshold, 3 sigma (mV) | 62.3 to 120.1 | 61.7 to 117.0 |
+| mean, sigma (mV) | 91.2, 9.6 | 89.4, 9.2 |
+
+The schematic misses the row as well, and the two agree sample by sample with a correlation of 0.63. From that covariance the comparator contributes about 7.4 mV of the pad-referred sigma. The extraction itself moves the threshold as follows (nominal devices unless samples are given):
+
+| ff_hot | Schematic | Extracted |
+|---|---|---|
+| threshold (mV) | 93.5 | 90.4 |
+| pad to OUTA peak, 87 mV avalanche at code 16 | 0.1263 | 0.1308 |
+| X step over the pad step | 0.0677 | 0.0698 |
+| attenuation at code 16 (`network`) | 12.19 | 11.84 |
+| OUTA above VCM at rest (mV) | 0.293 | 0.293 |
+| amplifier output offset, sigma of 200 samples (mV) | 0.683 | 0.525 |
+
+The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of that, 3.1 % is in the network and 0.4 % in the amplifier. The drawn array couples PAD to X through the TopMetal1 sheet over the units and the bottom-plate tracks of the bits that are on, which raises the zero at code 16 from 0.871 to 0.913 us. The 5.32 um unit was sized for that coupling, so the schematic network is the one that is off. The drawn amplifier has no offset of its own, and its offset spreads less than the schematic's. The kit draws w and l once per device with a fixed sigma of 4 and 2 nm, which does not scale with area, so a schematic device of 30 fingers puts one length error on all of them, while the drawn fingers each have their own. A diode-connected 300u/1.5u PMOS of 30 fingers spreads by 0.156 mV in Vgs (100 copies at ff_hot), 30 separate fingers by 0.098 mV, and the single device by 0.108 mV with the w and l mismatch set to zero, near the 0.104 mV of delvto alone. The amplifier's mismatch figures from its schematic are therefore about 30 % high. Nothing in pzc or the amplifier needs fixing for this. At ff_hot the row needs a smaller comparator offset or a mean nearer 100 mV, of which the replica drift in the amplifier costs about 6 mV. The row is on the pending list.
 
 **One threshold sample stopped with a time step too small** at ff_hot, 11 ns after the avalanche, when the bench's step was allowed to grow to 1 ns. The bench keeps its 0.1 ns step.
 
