@@ -122,12 +122,19 @@ that cut, nominal devices.
        and the cascodes were all in triode. Counting at rest, D2 - D1 sat at -238 mV. The
        first-stage gain was only 21 to 30, which is why ``decision_budget`` was missed.
      - serious
-     - Not fixed. The stack of pair, cascode and load needs about 0.47 V of vdsat in auto-zero
-       at ff_hot, where the tail node sits at 0.62 V, so no sizing of this telescopic stage
-       keeps 50 mV on each device. A folded cascode with a common-mode loop is the fix that
-       remains (see ``doc/failures.md``). The auto-zero stage's tail was taken out of triode
-       with a 16u/0.5u pair, and a switched 2.6 kOhm across D1 and D2 while counting keeps the
-       stage nearer balance at rest. The row stands on the pending list with its figure.
+     - The cascodes are gone. The stack of pair, cascode and load needed about 0.47 V of vdsat
+       at ff_hot, where the tail node sits at 0.61 V, and both folded cascodes that were tried
+       left devices short of vdsat (see ``doc/failures.md``). Without cascodes the pair drives
+       D1 and D2, and the switched 2.6 kOhm across them sets the counting time constant, so
+       the extra drain capacitance costs little. A cross-coupled pair, switched on with the
+       auxiliary pair, gives a gain of 22 to 33 in auto-zero and CAL. Loads of 84 um and the
+       auto-zero pair's body on VDD keep the margin at the crossings of the ranges too. The
+       least margin over vdsat is 99 mV (tt), 57 mV (ss_cold) and 74 mV (ff_hot), and 54 mV at
+       ff_hot and 1.08 V (``signoff sim`` runs outside CI, pzc and amp extracted, nominal).
+       The decision residual at ff_hot is -0.29 to +0.34 mV at 3 sigma (20 samples).
+       The load mismatch was not taken down with it. Counting, the comparator's offset is
+       0.80 mV sigma at ff_hot (20 samples of a trip-point deck), of which the loads give about
+       0.6 mV, and loads of four times the area cut it to 0.68 mV but cost 0.19 ns of delay.
      - ``headroom`` row (at least 50 mV at every corner, counting, AZ and CAL); ``decision``
        and ``decision_budget`` rows
    * - D2

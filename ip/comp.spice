@@ -25,16 +25,16 @@ xm2 D2 VTH S VDD sg13_lv_pmos w=440u l=0.25u ng=40   ; 110 um2 for 0.21 mV sigma
 * loads
 * The load gates sit on the resistor midpoint, which makes the loads look inductive
 * in common mode. Larger resistors give a sharp resonance near 50 MHz.
-xm3 D1 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.47 V
-xm4 D2 CM VSS VSS sg13_lv_nmos w=70u l=1u ng=14     ; sinks 350 uA at 0.36 to 0.47 V
+xm3 D1 CM VSS VSS sg13_lv_nmos w=84u l=1u ng=14     ; 350 uA, wide for a low D that leaves the pair its vds
+xm4 D2 CM VSS VSS sg13_lv_nmos w=84u l=1u ng=14     ; matches xm3
 xr1 D1 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 xr2 D2 CM VSS rppd w=0.5u l=20u                      ; 10 kOhm, low enough to damp the common-mode loop
 
 * decision gain
 * The short pair has a low output resistance, so a cross-coupled pair cancels part
-* of the load conductance for a gain of 23 to 39 in auto-zero and CAL. It is off
+* of the load conductance for a gain of 22 to 33 in auto-zero and CAL. It is off
 * while counting, where it would slow the stage.
-xm5 D1 D2 XS VSS sg13_lv_nmos w=5u l=1u              ; gain of 23 at ff_hot, well short of a latch
+xm5 D1 D2 XS VSS sg13_lv_nmos w=5u l=1u              ; gain of 22 at ff_hot, well short of a latch
 xm6 D2 D1 XS VSS sg13_lv_nmos w=5u l=1u              ; matches xm5
 xsx XS STEER VSS VSS sg13_lv_nmos w=4u l=0.13u       ; on with the auxiliary pair
 
@@ -92,8 +92,11 @@ xisn STEER STEERB VSS VSS sg13_lv_nmos w=1u l=0.13u  ; drives four switch gates
 * gain stage
 xmzt ZT IB VDD VDD sg13_lv_pmos w=0.8u l=1u          ; 1 uA puts the loop crossover near 4 MHz
 xmzen ZS AZDB ZT VDD sg13_lv_pmos w=4u l=0.13u       ; enable, wide for a small drop
-xmz1 Z D2 ZS ZS sg13_lv_pmos w=24u l=0.5u ng=2      ; 12 um2, low Vsg leaves the tail its headroom at ss_cold
-xmz2 P D1 ZS ZS sg13_lv_pmos w=24u l=0.5u ng=2      ; matches xmz1
+* The pair's body is on VDD. Its Vsg then rises with VDD - ZS, most at ff_hot where
+* ZS would otherwise sit too close to the hold level, and least at ss_cold, where
+* the tail needs the room.
+xmz1 Z D2 ZS VDD sg13_lv_pmos w=24u l=0.5u ng=2     ; 12 um2, low Vsg leaves the tail its headroom at ss_cold
+xmz2 P D1 ZS VDD sg13_lv_pmos w=24u l=0.5u ng=2     ; matches xmz1
 * The NMOS mirror is stacked because a single long device has a poor output
 * resistance here, and the loop gain would drop under 100 at ff_hot.
 xmzd PM P VSS VSS sg13_lv_nmos w=1u l=4u             ; lower half of the stack
@@ -123,10 +126,10 @@ xcb HB VSS cap_cmim w=26u l=26u                      ; 1 pF, kT/C
 
 * second stage
 * Trip point at zero differential input by the mirror ratio, not by the inverter.
-xma P2 D1 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2      ; 4 um2 for matching, short for a small load on D1
-xmpa P2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; small gate for a fast mirror
-xmpb N2 P2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; matches xmpa
-xmb N2 D2 VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2      ; matches xma
+xma P2 D1 VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3     ; 6 um2 for matching, short for a small load on D1
+xmpa P2 P2 VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3     ; small gate for a fast mirror
+xmpb N2 P2 VDD VDD sg13_lv_pmos w=6u l=0.5u ng=3     ; matches xmpa
+xmb N2 D2 VSS VSS sg13_lv_nmos w=12u l=0.5u ng=3     ; matches xma
 
 * third stage
 * Single fingers of xmpa and xma make this stage trip where N2 equals P2, which

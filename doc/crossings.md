@@ -16,12 +16,14 @@ The three sign-off corners pair slow transistors with low supply, cold and worst
 | zero ratio at code 0 | at most 0.70 | 0.566 | 0.300 | 0.331 | 0.498 | 0.265 |
 | zero ratio at code 31 | at least 1.30 | 3.12 | 1.66 | 1.84 | 2.75 | 1.47 |
 | attenuation at code 16 | 10 to 14 | 11.89 | 11.77 | 11.78 | 11.94 | 11.84 |
-| amplifier and auto-zero phase margins (deg) | at least 45 | 73.8, 58.9 | 59.5, 59.7 | 60.8, 59.6 | 71.7, 64.8 | 56.0, 68.7 |
-| threshold at the pad, code 16 (mV) | 65 to 135 | 103.6 | 101.7 | 107.0 | 93.8 | 99.7 |
-| decision offset (mV) | within 1.2 | 0.05 | 0.03 | 0.03 | 0.10 | 0.14 |
-| decision noise, 3 sigma, estimate (mV) | at most 0.3 | 1.14 | 1.16 | 1.16 | 1.28 | 1.43 |
-| comparator headroom (mV) | at least 50 | -77 | -71 | -55 | -131 | -121 |
+| amplifier and auto-zero phase margins (deg) | at least 45 | 73.7, 59.7 | 59.4, 58.9 | 60.7, 60.1 | 71.6, 61.6 | 55.9, 62.9 |
+| threshold at the pad, code 16 (mV) | 65 to 135 | 107.3 | 103.9 | 113.2 | 97.4 | 100.7 |
+| decision offset (mV) | within 1.2 | 0.05 | 0.01 | 0.01 | 0.05 | 0.06 |
+| decision noise, 3 sigma, estimate (mV) | at most 0.3 | 0.99 | 0.98 | 0.87 | 1.16 | 1.17 |
+| comparator headroom (mV) | at least 50 | 97 | 73 | 55 | 79 | 54 |
 
-The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.13 % (200 ns) and 0.83 % (100 ns) apart, and a worst delay of 4.13 ns (final code 18).
+The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.06 % (200 ns) and 0.78 % (100 ns) apart, and a worst delay of 4.14 ns (final code 18).
 
-Every row that the sign-off corners meet is met at the crossings too, with the same margins within a few percent, so no crossing needed a row of its own. The comparator's headroom and the decision noise miss at every crossing as they do at the sign-off corners, and both stand on the pending list.
+The network rows come from runs before the comparator's first stage lost its cascodes, since the `network` bench holds no comparator. The other rows and the frontend run were made again with the comparator of commit 1fab189 and the wider loads, auto-zero pair body and second stage after it. The first run at the crossings found the comparator short of headroom at ff_hot_wcs (-1 mV, the auto-zero pair) and ff_hot_low (32 mV, the counting pair), which those changes mended (`doc/failures.md`).
+
+Every row that the sign-off corners meet is met at the crossings too, with the same margins within a few percent, so no crossing needed a row of its own. The decision noise misses at every crossing as it does at the sign-off corners, and it stands on the pending list. The comparator's headroom is met at every crossing, with 54 mV at ff_hot_low and 55 mV at ss_cold_bcs the least.

@@ -44,9 +44,11 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg from 0.55 to 0.9 V and neither the auto-zero stage nor the NMOS second stage works over that range. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. The least margin over vdsat is now 61 to 79 mV in the `headroom` bench.
 
-**CAL gain of 12 at ff_hot without the cascodes.** The 0.25 um pair's own output resistance loads D once its drain is no longer shielded, and the residual offset after auto-zero grew from about 0.14 to 0.25 mV sigma at ff_hot. The always-on cross-coupled pair had made the counting stage 0.3 ns slower. Fixed with a 5u/1u cross-coupled pair switched on with the auxiliary pair (auto-zero and CAL only), which gives a CAL gain of 23 (ff_hot), 32 (tt) and 39 (ss_cold) and a counting gain of 7 to 10.
+**CAL gain of 12 at ff_hot without the cascodes.** The 0.25 um pair's own output resistance loads D once its drain is no longer shielded, and the residual offset after auto-zero grew from about 0.14 to 0.25 mV sigma at ff_hot. The always-on cross-coupled pair had made the counting stage 0.3 ns slower. Fixed with a 5u/1u cross-coupled pair switched on with the auxiliary pair (auto-zero and CAL only), which gives a CAL gain of 23 (ff_hot), 32 (tt) and 39 (ss_cold) and a counting gain of 7 to 10. With the wider loads that came later for the crossings, the CAL gain is 22 (ff_hot) and 33 (ss_cold).
 
 **Auxiliary pair at the edge of triode.** Without the cascodes the auxiliary drains reach D through the steering switches, and xmb had -23 mV of margin at ff_hot. Note that one 32 um finger of sg13_lv_pmos at 0.13 um gave a 50 mV higher Vsg than four 8 um fingers, which made it worse. Fixed with four 8 um fingers per steering switch and a hold reference of 0.31 V (61 kOhm), for at least 59 mV on the auxiliary tail and pair at every corner.
+
+**Headroom lost at the crossings of the ranges.** At ff_hot with wcs passives, the hold reference rose to 0.36 V, the auto-zero output Z sat at 0.43 V with ZS at 0.55 V, and xmz1 fell 1 mV short of its vdsat. At ff_hot and 1.08 V, the counting pair xm1 kept only 32 mV, because its body effect is smaller at the low supply and S sits 30 mV lower. Fixed with the auto-zero pair's body on VDD, which raises its Vsg most at high VDD, and 84 um loads for a lower D. The wider loads slowed the second stage by 0.06 ns, so it became three fingers wide. The least margin over the eight corners is then 54 mV (ff_hot_low, counting).
 
 **VTH kicked by up to 2.8 mV before the crossing.** Without the cascodes, the pair's gate-drain capacitance couples D2 onto VTH while OUTA approaches it, and the ss_cold delay grew by 0.15 ns. Fixed with 5 pF of cap_cmim on VTH, which held the kick under 0.7 mV and gave 5.55 ns at ss_cold on the schematic.
 
