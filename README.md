@@ -27,7 +27,7 @@ The circuits are hand-written SPICE on the kit's sg13_lv devices, for 1.08 to 1.
 |---|---|---|
 | `pzc` | `ip/pzc.spice` | RZ (rhigh) in parallel with C0 (seven units) and a binary array of 31 cap_cmim units from the pad to X, bottom plates steered to X or VSS. Each bit has a twin from its bottom plate to X that stands in for it when off, so the load on X and the fast pole hold over code. RP (rppd) and CP from X to VCM. Drawn. |
 | `amp` | `ip/amp.spice` | Gain of 2: `amp_ota` (`ip/amp_ota.spice`), a two-stage Miller OTA with a PMOS pair in its own well, a replica-biased second stage and an NMOS follower on OUT, and `amp_feedback` (`ip/amp_feedback.spice`), the rppd divider to VCM with its lead capacitor. Both leaves are drawn. |
-| `comp` | `ip/comp.spice` | PMOS preamplifier with an auxiliary pair on two hold capacitors, a gain resistor switched in while counting, an auto-zero gain stage, hysteresis on the falling trip point, 2 pF on VTH, and an inverter chain. |
+| `comp` | `ip/comp.spice` | PMOS preamplifier with an auxiliary pair on two hold capacitors, a gain resistor switched in while counting and a cross-coupled pair switched in for auto-zero and CAL, an auto-zero gain stage, hysteresis on the falling trip point, 5 pF on VTH, and an inverter chain. |
 | `inj` | `ip/inj.spice` | Two 0.25 pF units on the pad, each driven by its own inverter. |
 | `bias` | `ip/bias.spice` | NMOS mirror of the 10 uA bench current to the amplifier and comparator. |
 | `core` | `ip/core.spice` | The analog top, with kit standard-cell buffers on every digital input. |

@@ -105,6 +105,16 @@ The schematic misses the row as well, and the two agree sample by sample with a 
 
 The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of that, 3.1 % is in the network and 0.4 % in the amplifier. The drawn array couples PAD to X through the TopMetal1 sheet over the units and the bottom-plate tracks of the bits that are on, which raises the zero at code 16 from 0.871 to 0.913 us. The 5.32 um unit was sized for that coupling, so the schematic network is the one that is off. The drawn amplifier has no offset of its own, and its offset spreads less than the schematic's. The kit draws w and l once per device with a fixed sigma of 4 and 2 nm, which does not scale with area, so a schematic device of 30 fingers puts one length error on all of them, while the drawn fingers each have their own. A diode-connected 300u/1.5u PMOS of 30 fingers spreads by 0.156 mV in Vgs (100 copies at ff_hot), 30 separate fingers by 0.098 mV, and the single device by 0.108 mV with the w and l mismatch set to zero, near the 0.104 mV of delvto alone. The amplifier's mismatch figures from its schematic are therefore about 30 % high. Nothing in pzc or the amplifier needs fixing for this. At ff_hot the row needs a smaller comparator offset or a mean nearer 100 mV, of which the replica drift in the amplifier costs about 6 mV. The row is on the pending list.
 
+**Comparator offset while counting is over its budget.** The comparator without cascodes trips 0.80 mV sigma from balance at ff_hot (20 samples of a deck that ramps INP by 25 mV in 2 us after auto-zero, comparator alone, schematic), against the 0.35 mV of the plan. Three sizings were tried on the same seeds:
+
+| ff_hot, 20 samples | Trip sigma (mV) | Comparator delay at ss_cold (ns) |
+|---|---|---|
+| loads 84u/1u, second stage 0.5 um long | 0.80 | 1.67 |
+| second and third stages 1 um long | 0.75 | not run |
+| loads 168u/2u | 0.68 | 1.86 |
+
+From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided by a counting gain of only 7) and the pair about 0.36 mV. Larger loads put their drain and gate capacitance on D and cost 0.19 ns, which the timing row (5.81 ns at ss_cold with pzc and amp extracted) cannot spare. Not fixed. The threshold row at ff_hot is on the pending list.
+
 **One threshold sample stopped with a time step too small** at ff_hot, 11 ns after the avalanche, when the bench's step was allowed to grow to 1 ns. The bench keeps its 0.1 ns step.
 
 ## Benches
