@@ -24,7 +24,20 @@ xload out_load out vdd 0 sg13g2_buf_1
 save pad out trigger vth xcore.outa
 
 * isolated avalanche at the nominal excess bias
+* The fits read OUTA only up to its first fall under 20 % of the peak, near 180 ns
+* at tt, so the run stops at 300 ns if OUTA is back under 10 % of its peak by then.
+* The stop adds a time point at 300 ns, so a run that must go on is made again in
+* full to 1.2 us rather than resumed. delete drops the saves as well.
+stop when time > 300n
 tran 0.1n 1.2u
+let outa = v(xcore.outa)
+let outa_rest = outa[0]
+if outa[length(outa) - 1] - outa_rest > 0.1 * (vecmax(outa) - outa_rest)
+  destroy all
+  delete all
+  save pad out trigger vth xcore.outa
+  tran 0.1n 1.2u
+end
 set wr_singlescale
 set wr_vecnames
 wrdata avalanche.dat v(trigger) v(pad) v(xcore.outa) v(out) v(vth)
