@@ -129,9 +129,10 @@ that cut, nominal devices.
        the extra drain capacitance costs little. A cross-coupled pair, switched on with the
        auxiliary pair, gives a gain of 22 to 33 in auto-zero and CAL. Loads of 84 um and the
        auto-zero pair's body on VDD keep the margin at the crossings of the ranges too. The
-       least margin over vdsat is 99 mV (tt), 57 mV (ss_cold) and 74 mV (ff_hot), and 54 mV at
-       ff_hot and 1.08 V (``signoff sim`` runs outside CI, pzc and amp extracted, nominal).
-       The decision residual at ff_hot is -0.29 to +0.34 mV at 3 sigma (20 samples).
+       least margin over vdsat is 99 mV (tt), 57 mV (ss_cold) and 74 mV (ff_hot), and the
+       decision residual at ff_hot is -0.29 to +0.34 mV at 3 sigma (sign-off run of commit
+       86f6317, pzc and amp extracted). At the crossings the least is 54 mV, at ff_hot and
+       1.08 V (``signoff sim`` runs outside CI, nominal).
        The load mismatch was not taken down with it. Counting, the comparator's offset is
        0.80 mV sigma at ff_hot (20 samples of a trip-point deck), of which the loads give about
        0.6 mV, and loads of four times the area cut it to 0.68 mV but cost 0.19 ns of delay.
@@ -156,12 +157,13 @@ that cut, nominal devices.
        row, with extraction still to come. VTH had no decoupling and was kicked by 2.5 to
        3.8 mV at the trip.
      - serious
-     - VTH decoupled on chip by 2 pF. The comparator's first stage rests nearer balance while
-       counting (switched 2.6 kOhm across its outputs) and its second stage is twice as wide,
-       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to 1.69 ns (sign-off
-       run of commit 0303a36, extracted pzc and amp).
-       The amplifier's share grew with the follower output stage, so the 5.0 ns aim at
-       ss_cold is not reached (see the README).
+     - VTH decoupled on chip, now by 5 pF, since without the first-stage cascodes the pair
+       couples D2 onto VTH. The comparator's first stage rests nearer balance while counting
+       (switched 2.6 kOhm across its outputs) and its second stage is three fingers wide,
+       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to 1.76 ns, and
+       the worst delay is 5.81 ns at ss_cold (sign-off run of commit 86f6317, extracted pzc
+       and amp). The amplifier's share (4.05 ns) grew with the follower output stage, so the
+       5.0 ns aim at ss_cold is not reached (5.55 ns on the schematic, see the README).
      - ``timing`` row; the ``frontend`` bench prints the split at OUTA crossing VTH and the
        spacing of the worst case
    * - D4

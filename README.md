@@ -40,36 +40,39 @@ impedances (`sources.spice`), and the logic with its clock and reset (`logic.spi
 ## Results
 
 The figures below come from one sign-off run, `signoff run signoff/quench.toml` at commit
-0303a36 on 2026-12-23, in the working tree, read from its `report.json`. pzc, amp_ota and
+86f6317 on 2026-12-23, in the working tree, read from its `report.json`. pzc, amp_ota and
 amp_feedback are simulated from their extracted layouts (Magic, capacitance only) in every bench,
 and the comparator, injector, bias and standard cells from their schematics. The worst corner is
-given, with mismatch where the row asks for it. One ff_hot sample of the threshold bench stopped there
-with a time step too small, so the bench got back its 0.1 ns step, and the threshold figures
-below come from the clean-clone CI run of commit bc72cec (`.ci/run`, 43 min on 8 cores), which
-gave every other figure of this table again.
+given, with mismatch where the row asks for it. The clean-clone CI run of commit 777dd7a
+(`.ci/run` with an empty HOME, 24.6 min on 8 cores), which adds only faster searches and
+earlier stops in the threshold, decision, calibrate and model benches, gave every figure of
+this table again, exactly.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | extracted pzc and amp, `frontend` |
 | Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner | extracted pzc and amp, `frontend` |
-| Pairs, test charges 200 ns apart | under 5 % | 0.30 % (ff_hot) | extracted pzc and amp, `frontend` |
+| Pairs, test charges 200 ns apart | under 5 % | 0.44 % (ff_hot) | extracted pzc and amp, `frontend` |
 | Stretch: pairs at 100 ns | 2 pulses, under 5 % | 1 pulse at ss_cold (missed), 2.4 % (ss_cold) | extracted pzc and amp, `frontend` |
-| Timing, avalanche to output edge | under 6 ns | 5.67 ns (ss_cold), 3.90 ns (ff_hot) | extracted pzc and amp, `frontend` |
-| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 15.2 % worst (ss_cold, RQ CD 1.3) | extracted pzc and amp with mismatch, `calibrate` |
+| Timing, avalanche to output edge | under 6 ns | 5.81 ns (ss_cold), 4.47 ns (tt), 3.90 ns (ff_hot) | extracted pzc and amp, `frontend` |
+| Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 12.1 % worst (ss_cold, RQ CD 0.7) | extracted pzc and amp with mismatch, `calibrate` |
 | Calibration time | under 20 us | 17.1 us worst | extracted pzc and amp with mismatch, `calibrate` |
 | Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 1.3 %, 18.6 us (tt) | extracted pzc and amp, `calibrate` |
-| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.39 to +0.46 mV (ff_hot) | extracted pzc and amp with mismatch, `decision` |
-| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 72.9 to 128.7 mV (tt), 82.8 to 134.4 mV (ss_cold); 57.9 to 120.9 mV at ff_hot, missed and listed | extracted pzc and amp with mismatch, `threshold` |
-| Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.29 mA | extracted pzc and amp, `power` |
+| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.29 to +0.34 mV (ff_hot) | extracted pzc and amp with mismatch, `decision` |
+| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 78.4 to 128.7 mV (tt), 90.5 to 134.6 mV (ss_cold); 61.3 to 120.5 mV at ff_hot, missed and listed | extracted pzc and amp with mismatch, `threshold` |
+| Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.32 mA | extracted pzc and amp, `power` |
 | Fast pole at codes 0 and 31 | 20 to 35 ns | 21.8 ns (ff_hot) to 31.7 ns (ss_cold) | extracted pzc and amp, `network` |
 | Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.63 (ss_cold), 1.47 (ff_hot) | extracted pzc and amp, `network` |
 | Attenuation at code 16 | 10 to 14 | 11.8 | extracted pzc and amp, `network` |
 | Stability, amplifier and auto-zero loops | at least 45 deg | 57.3 deg (ff_hot) | extracted amp, `stability` |
-| Counting at 1 Mcps | at least 75 % | 86.9 % (ss_cold) | model, `model` |
-| Stretch: counting at 2 Mcps | at least 70 % | 74.3 % (ss_cold) | model, `model` |
+| Counting at 1 Mcps | at least 75 % | 86.7 % (ss_cold) | model, `model` |
+| Stretch: counting at 2 Mcps | at least 70 % | 73.4 % (ss_cold) | model, `model` |
 | Model against transistors, compensated recovery | within 15 % | 6.5 % (ff_hot) | model and extracted pzc and amp, `model` |
 | Logic bench around the model, reset test, sequence | 0 | 0, 0, 0 | `logic` |
 | Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.46, 0.28, 9.78, 0.12 ns | `flow` |
+| Comparator headroom, counting, auto-zero and CAL (project row) | at least 50 mV | 56.8 mV (ss_cold), 73.6 mV (ff_hot), 99.4 mV (tt) | extracted pzc and amp, `headroom` |
+| Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.29 to +0.34 mV (ff_hot), met with 6 uV to spare | extracted pzc and amp with mismatch, `decision` |
+| Noise at the decision (project row) | at most 0.3 mV, 3 sigma | 0.90 (ss_cold) to 1.18 mV (ff_hot), an estimate from `.noise`, missed and listed | extracted pzc and amp, `decision` |
 
 The drawn blocks have their own configurations, which end SIGNOFF PASS: `signoff/pzc.toml` holds
 the fast pole on the extracted network alone (21.7 to 31.6 ns), and `signoff/amp.toml` the phase
@@ -77,31 +80,34 @@ margin of the extracted amplifier loop (57.3 deg at ff_hot, 67.2 at tt, 75.0 at 
 are clean in the kit's KLayout DRC and match in LVS, and `signoff/pzc.toml` plants a layout
 fault, a missing via between the bit switches and X, which LVS catches.
 
+The comparator's first stage has no cascodes. With them, the pair, cascode and load needed
+more than the 0.61 V between the tail node and VSS at ff_hot, and the stage ran in triode.
+Without them, every device of the first stage keeps at least 50 mV over its vdsat at every
+sign-off corner and at the five crossings of `doc/crossings.md`, in counting, auto-zero and
+CAL. The `headroom` bench probes the comparator's first stage and auto-zero stage. It cannot
+probe the amplifier, whose extracted devices have no names, so the amplifier's devices were
+checked once on its schematic outside CI (at least 56 mV, xm1 at ff_hot), before the
+comparator's change, which does not touch it.
+
 The `frontend` bench splits the worst delay where OUTA crosses VTH. At ss_cold the worst
-avalanche comes 1.0 us after the previous one, and the sign-off run splits it into 3.98 ns from the trigger to OUTA crossing VTH (pad, network
-and amplifier) and 1.69 ns from there to OUT. The same design on the schematic took 5.32 ns at
-ss_cold (one `frontend` run outside CI), so the aim of at most 5.0 ns on the schematic, which
-leaves 1 ns for extraction and mismatch, is not reached.
+avalanche comes 1.0 us after the previous one, and the sign-off run splits it into 4.05 ns
+from the trigger to OUTA crossing VTH (pad, network and amplifier) and 1.76 ns from there to
+OUT. The same design took 5.55 ns at ss_cold on the schematic (one `frontend` run outside CI),
+so the aim of at most 5.0 ns on the schematic, which leaves 1 ns for extraction and mismatch,
+is not reached. The amplifier's share is the larger one.
 
-The threshold row misses at ff_hot with pzc and amp extracted. On the schematic, which the
-specification names for this row, 20 samples with the same seeds give 74.2 to 118.9 mV at
-ff_hot (mean 96.5 mV, `signoff sim ... threshold --corner ff_hot --schematic`), but that is a
-kinder draw, mostly of the comparator, rather than a better circuit. The extracted netlists
-hold more devices, and ngspice draws mismatch in netlist order, so the same seeds give every
-device after them another value. With the comparator drawn alike in both, the schematic misses
-the row too. Extraction itself lowers the nominal threshold by 3.1 mV, through the array's
-wiring capacitance, and narrows the amplifier's offset, and the comparator's offset is the
-larger part of the spread. The runs are in `doc/failures.md`, and the row stands on the pending
-list.
+The threshold row misses at ff_hot and stands on the pending list. The comparator gives most
+of the spread: while counting it trips 0.80 mV sigma from balance at ff_hot, against the
+0.35 mV of the plan, and most of that comes from its NMOS loads. Loads of four times the area
+cut it to 0.68 mV but cost 0.19 ns, which the timing row cannot spare. The amplifier's replica
+drift (+0.8 mV at OUTA) lowers the ff_hot mean by about 6 mV. At ss_cold the upper end,
+134.6 mV, is 0.4 mV inside the bound. ngspice draws mismatch in netlist order, so the
+extracted and schematic runs draw other offsets for the comparator with the same seeds, and
+the schematic's pass at ff_hot before was a kinder draw. The runs are in `doc/failures.md`.
 
-Three project rows are not met either and stand on the pending list. The comparator's first stage runs
-in triode (least vds - vdsat of -56 mV at ss_cold and -126 mV at ff_hot), the decision residual
-reaches 0.46 mV at 3 sigma (ff_hot) against the 0.35 mV that the calibration is designed to, and the noise
-at the decision is 1.15 to 1.32 mV at 3 sigma (an estimate from `.noise`) against 0.3 mV. The
-calibration row still closes with room, because the worst zero error is 15.2 %. The amplifier's
-devices keep at least 56 mV over vdsat at every corner (xm1 at ff_hot), from a copy of
-`benches/headroom.sp` that lists them, run once on the amplifier's schematic outside CI, because
-the sign-off run cannot probe them by name on the extracted netlist.
+The noise at the decision, 0.90 to 1.18 mV at 3 sigma (an estimate from `.noise`), is over
+the 0.3 mV row and stands on the pending list. The calibration row still closes with room,
+because the worst zero error is 12.1 %.
 
 | pzc | amp_ota | amp_feedback |
 |---|---|---|

@@ -40,9 +40,9 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **First-stage gain of 13 to 16 at ff_hot.** The auxiliary pair was in triode, and the main pair had little drain voltage with its bulk on its source. Fixed with the main pair's bulk on VDD and long, wide auxiliary devices.
 
-**Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way, and their ramp delays are kept with the timing row on the pending list.
+**Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way.
 
-**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg from 0.55 to 0.9 V and neither the auto-zero stage nor the NMOS second stage works over that range. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. The least margin over vdsat is now 61 to 79 mV in the `headroom` bench.
+**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg, and that scratch deck reached a CAL gain of 41 with 188 fF on D, but its auxiliary path was 0.15 V short at ff_hot and its flipped second stage took 8.5 ns. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. With the later changes for the crossings, the least margin over vdsat in the `headroom` bench is 57 to 99 mV over the sign-off corners.
 
 **CAL gain of 12 at ff_hot without the cascodes.** The 0.25 um pair's own output resistance loads D once its drain is no longer shielded, and the residual offset after auto-zero grew from about 0.14 to 0.25 mV sigma at ff_hot. The always-on cross-coupled pair had made the counting stage 0.3 ns slower. Fixed with a 5u/1u cross-coupled pair switched on with the auxiliary pair (auto-zero and CAL only), which gives a CAL gain of 23 (ff_hot), 32 (tt) and 39 (ss_cold) and a counting gain of 7 to 10. With the wider loads that came later for the crossings, the CAL gain is 22 (ff_hot) and 33 (ss_cold).
 
