@@ -9,19 +9,15 @@ sys.path += [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# amplifier: rows of devices stacked downwards, net tracks on Metal3 at the left
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL2 = (10, 0)
-METAL3 = (30, 0)
-METAL3_PIN = (30, 2)
-METAL3_TEXT = (30, 25)
-METAL5 = (67, 0)
-TOPMETAL1 = (126, 0)
-NWELL = (31, 0)
+# kit layers by name (GDS layer numbers); purpose 0 is drawing, 2 pin, 25 text
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
+    "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
+# amplifier: rows of devices stacked downwards, net tracks on Metal3 at the left
 RAIL_WIDTH = 0.4
 RAIL_PITCH = 1.0
 TRACK_WIDTH = 0.6
@@ -29,35 +25,71 @@ TRACK_PITCH = 1.4
 ROW_GAP = 3.0
 
 
-def um(value):
-    return int(round(value * 1000))
+class Canvas:
+    """One top cell and the primitives that both drawings use, in um."""
 
-
-class Drawing:
-    """One top cell: rows of devices stacked downwards, net tracks on Metal3 at the left."""
-
-    def __init__(self, name, nets, ports):
+    def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
+
+    def layer(self, name, purpose=0):
+        return self.layout.layer(LAYERS[name], purpose)
+
+    def box(self, name, x1, y1, x2, y2, purpose=0):
+        self.top.shapes(self.layer(name, purpose)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def wire(self, name, x1, y1, x2, y2, width=0.3):
+        """A straight wire with square ends that cover its end points."""
+        half = width / 2
+        self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def cuts(self, x, y, bottom, upper, pad=0.4):
+        """A stack of single cuts from one metal up to another, with a pad on every metal between."""
+        low, high = METALS.index(bottom), METALS.index(upper)
+        for index in range(low, high + 1):
+            self.wire(METALS[index], x, y, x, y, pad)
+        for index in range(low, high):
+            self.wire(VIAS[index], x, y, x, y, 0.19)
+
+    def top_via(self, x, y):
+        """Metal5 to TopMetal1."""
+        self.wire("Metal5", x, y, x, y, 0.7)
+        self.wire("TopVia1", x, y, x, y, 0.42)
+        self.wire("TopMetal1", x, y, x, y, 1.7)
+
+    def label(self, name, metal, x, y):
+        self.top.shapes(self.layer(metal, 25)).insert(db.DText(name, x, y))
+
+    def pin(self, name, metal, x1, y1, x2, y2):
+        """A labelled pin: the metal, its pin shape and a text at the centre."""
+        self.box(metal, x1, y1, x2, y2)
+        self.box(metal, x1, y1, x2, y2, purpose=2)
+        self.label(name, metal, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    def pcell(self, name, params):
+        return self.layout.create_cell(name, "SG13_dev", params)
+
+    def place(self, cell, x, y, rotation=0):
+        """An instance of a cell, rotated by a multiple of 90 degrees about its origin."""
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, 90 * rotation, False, x, y)))
+        return cell
+
+    def write(self, path):
+        self.layout.write(path)
+
+
+class Drawing(Canvas):
+    """Rows of devices stacked downwards, net tracks on Metal3 at the left."""
+
+    def __init__(self, name, nets, ports):
+        super().__init__(name)
         self.nets = nets
         self.ports = ports
         self.track_x = {net: -8.0 - TRACK_PITCH * index for index, net in enumerate(nets)}
         self.track_span = {}
         self.y = 0.0
         self.vias = {}
-
-    # shapes
-    def box(self, layer, x0, y0, x1, y1):
-        index = self.layout.layer(*layer)
-        self.top.shapes(index).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
-
-    def place(self, cell, x, y, rotation=0):
-        trans = db.Trans(rotation, False, um(x), um(y))
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-
-    def pcell(self, name, params):
-        return self.layout.create_cell(name, "SG13_dev", params)
 
     def via(self, bottom, top, x, y, columns=1, rows=1):
         key = (bottom, top, columns, rows)
@@ -66,16 +98,15 @@ class Drawing:
                                                       "vn_columns": columns, "vn_rows": rows})
         self.place(self.vias[key], x, y)
 
-    def shapes_of(self, cell, layer):
-        index = self.layout.layer(*layer)
-        boxes = [shape.bbox() for shape in cell.shapes(index).each()]
+    def shapes_of(self, cell, name):
+        boxes = [shape.bbox() for shape in cell.shapes(self.layer(name)).each()]
         return [(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000) for b in boxes]
 
     # wiring
     def rail(self, net, y, x_right):
         """Metal2 rail from a device to the net's track, joined there by a via."""
         x_left = min(self.track_x.values()) - 0.6
-        self.box(METAL2, x_left, y - RAIL_WIDTH / 2, x_right, y + RAIL_WIDTH / 2)
+        self.box("Metal2", x_left, y - RAIL_WIDTH / 2, x_right, y + RAIL_WIDTH / 2)
         self.via("Metal2", "Metal3", self.track_x[net], y)
         low, high = self.track_span.get(net, (y, y))
         self.track_span[net] = (min(low, y), max(high, y))
@@ -83,16 +114,12 @@ class Drawing:
     def finish(self):
         for net, (low, high) in self.track_span.items():
             x = self.track_x[net]
-            self.box(METAL3, x - TRACK_WIDTH / 2, low - 0.5, x + TRACK_WIDTH / 2, high + 0.5)
+            self.box("Metal3", x - TRACK_WIDTH / 2, low - 0.5, x + TRACK_WIDTH / 2, high + 0.5)
         for net in self.ports:
             x = self.track_x[net]
             low, high = self.track_span[net]
-            self.box(METAL3_PIN, x - TRACK_WIDTH / 2, high - 0.5, x + TRACK_WIDTH / 2, high + 0.5)
-            index = self.layout.layer(*METAL3_TEXT)
-            self.top.shapes(index).insert(db.Text(net, db.Trans(um(x), um(high))))
-
-    def write(self, path):
-        self.layout.write(path)
+            self.box("Metal3", x - TRACK_WIDTH / 2, high - 0.5, x + TRACK_WIDTH / 2, high + 0.5, purpose=2)
+            self.label(net, "Metal3", x, high)
 
     # devices
     def mos_row(self, kind, units, bulk, well=False, tap_every=4):
@@ -128,7 +155,7 @@ class Drawing:
         def place_tap(x_left):
             self.place(tap, x_left, tap_y)
             centre = x_left + 0.5
-            self.box(METAL1, centre - 0.3, lower_y[bulk] - 0.2, centre + 0.3, tap_y + 0.5)
+            self.box("Metal1", centre - 0.3, lower_y[bulk] - 0.2, centre + 0.3, tap_y + 0.5)
             self.via("Metal1", "Metal2", centre, lower_y[bulk])
 
         x = 0.0
@@ -137,9 +164,9 @@ class Drawing:
         x_right = 0.0
         for count, (cell, unit) in enumerate(zip(cells, units)):
             source, gate, drain = unit[3:]
-            strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in self.shapes_of(cell, METAL1)
+            strips = sorted({(round(s[0], 3), round(s[2], 3)) for s in self.shapes_of(cell, "Metal1")
                              if s[1] >= -0.01 and s[3] <= finger + 0.01})
-            gates = sorted({(round(g[0], 3), round(g[2], 3)) for g in self.shapes_of(cell, GATPOLY)})
+            gates = sorted({(round(g[0], 3), round(g[2], 3)) for g in self.shapes_of(cell, "GatPoly")})
             left = cell.bbox().left / 1000
             origin = x - left
             self.place(cell, origin, device_y)
@@ -149,21 +176,21 @@ class Drawing:
                 net = source if index % 2 == 0 else drain
                 xs0, xs1 = origin + s0, origin + s1
                 rail_y = lower_y[net]
-                self.box(METAL1, xs0, rail_y - 0.2, xs1, device_y + 0.1)
+                self.box("Metal1", xs0, rail_y - 0.2, xs1, device_y + 0.1)
                 self.via("Metal1", "Metal2", (xs0 + xs1) / 2, rail_y)
 
             # gate strap
             g0, g1 = origin + gates[0][0], origin + gates[-1][1]
             top = device_y + finger
-            self.box(GATPOLY, g0 - 0.1, top + 0.1, g1 + 0.1, top + 0.62)
+            self.box("GatPoly", g0 - 0.1, top + 0.1, g1 + 0.1, top + 0.62)
             for gx0, gx1 in gates:
                 centre = origin + (gx0 + gx1) / 2
-                self.box(CONT, centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
+                self.box("Cont", centre - 0.08, top + 0.3, centre + 0.08, top + 0.46)
             c0 = origin + (gates[0][0] + gates[0][1]) / 2 - 0.13
             c1 = origin + (gates[-1][0] + gates[-1][1]) / 2 + 0.13
-            self.box(METAL1, c0, top + 0.25, c1, top + 0.51)
+            self.box("Metal1", c0, top + 0.25, c1, top + 0.51)
             middle = (c0 + c1) / 2
-            self.box(METAL1, middle - 0.15, top + 0.25, middle + 0.15, upper_y[gate] + 0.2)
+            self.box("Metal1", middle - 0.15, top + 0.25, middle + 0.15, upper_y[gate] + 0.2)
             self.via("Metal1", "Metal2", middle, upper_y[gate])
 
             x_right = origin + cell.bbox().right / 1000
@@ -180,7 +207,7 @@ class Drawing:
             self.rail(net, y, x_right)
 
         if well:
-            self.box(NWELL, -0.6, device_y - 0.6, x_right + 0.6, device_y + finger + 0.6)
+            self.box("NWell", -0.6, device_y - 0.6, x_right + 0.6, device_y + finger + 0.6)
 
         bottom = min(lower_y.values()) - 0.5
         self.y = bottom - ROW_GAP
@@ -188,7 +215,7 @@ class Drawing:
 
     def resistor(self, w, l, top_net, bottom_net):
         cell = self.pcell("rppd", {"w": f"{w}u", "l": f"{l}u"})
-        pins = sorted(self.shapes_of(cell, METAL1), key=lambda s: s[1])
+        pins = sorted(self.shapes_of(cell, "Metal1"), key=lambda s: s[1])
         low_pin, high_pin = pins[0], pins[-1]
         origin_y = self.y - high_pin[3]
         self.place(cell, 0.0, origin_y)
@@ -206,13 +233,13 @@ class Drawing:
         self.place(cell, origin_x, origin_y)
         # bottom plate: Metal5 out to the left, down to a Metal2 rail
         bottom_y = origin_y + l / 2
-        self.box(METAL5, origin_x - 3.5, bottom_y - 1.0, origin_x, bottom_y + 1.0)
+        self.box("Metal5", origin_x - 3.5, bottom_y - 1.0, origin_x, bottom_y + 1.0)
         self.via("Metal2", "Metal5", origin_x - 2.5, bottom_y, 2, 2)
         self.rail(bottom_net, bottom_y, origin_x - 2.5)
         # top plate: TopMetal1 out to the right, down to a Metal2 rail along the bottom
         top_y = origin_y - 2.0
         x_plate = origin_x + w
-        self.box(TOPMETAL1, x_plate - 2.0, top_y - 1.2, x_plate + 4.0, origin_y + 2.0)
+        self.box("TopMetal1", x_plate - 2.0, top_y - 1.2, x_plate + 4.0, origin_y + 2.0)
         self.via("Metal2", "TopMetal1", x_plate + 2.5, top_y, 2, 2)
         self.rail(top_net, top_y, x_plate + 2.5)
         self.y = top_y - 1.0 - ROW_GAP
@@ -282,59 +309,12 @@ def draw_feedback():
 
 # compensation network: the CZ array in common centroid, switches below, CP, RP and RZ around it
 def draw_pzc():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("pzc")
-
-    LAYERS = {
-        "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "Via1": 19, "Via2": 29, "Metal3": 30,
-        "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-    }
-    METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-    VIAS = ["Via1", "Via2", "Via3", "Via4"]
-
-
-    def layer(name, purpose=0):
-        return layout.layer(LAYERS[name], purpose)
-
-
-    def box(name, x1, y1, x2, y2):
-        top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-    def wire(name, x1, y1, x2, y2, width=0.3):
-        """A straight wire with square ends that cover its end points."""
-        half = width / 2
-        box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-    def vias(x, y, bottom, upper, pad=0.4):
-        """A stack of single cuts from one metal up to another, with a pad on every metal between."""
-        low, high = METALS.index(bottom), METALS.index(upper)
-        for index in range(low, high + 1):
-            wire(METALS[index], x, y, x, y, pad)
-        for index in range(low, high):
-            wire(VIAS[index], x, y, x, y, 0.19)
-
-
-    def top_via(x, y):
-        """Metal5 to TopMetal1."""
-        wire("Metal5", x, y, x, y, 0.7)
-        wire("TopVia1", x, y, x, y, 0.42)
-        wire("TopMetal1", x, y, x, y, 1.7)
-
-
-    def pin(name, metal, x1, y1, x2, y2):
-        box(metal, x1, y1, x2, y2)
-        top.shapes(layer(metal, 2)).insert(db.DBox(x1, y1, x2, y2))
-        top.shapes(layer(metal, 25)).insert(db.DText(name, (x1 + x2) / 2, (y1 + y2) / 2))
-
+    canvas = Canvas("pzc")
+    top = canvas.top
+    box, wire, vias, top_via, pin = canvas.box, canvas.wire, canvas.cuts, canvas.top_via, canvas.pin
 
     def place(pcell, params, x, y, rotation=0):
-        cell = layout.create_cell(pcell, "SG13_dev", params)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
-        return cell
-
+        return canvas.place(canvas.pcell(pcell, params), x, y, rotation)
 
     def mos(kind, width, x, y, gate=True):
         """An sg13_lv device, with its gate brought up to a Metal1 pad above the channel; returns the pad centre."""
@@ -508,7 +488,7 @@ def draw_pzc():
 
     # RZ: four serial rhigh segments laid along x below the switches, both ends at the right
     RZ_Y = -27.0
-    place("rhigh", {"w": "0.5u", "l": "115u", "NumberOfSegments": 4, "SegmentSpacing": "2u"}, RZ_END - 0.28, RZ_Y, 90)
+    place("rhigh", {"w": "0.5u", "l": "115u", "NumberOfSegments": 4, "SegmentSpacing": "2u"}, RZ_END - 0.28, RZ_Y, 1)
     rz_pad, rz_x = (RZ_END, RZ_Y + 0.25), (RZ_END, RZ_Y + 6.25)
     vias(*rz_x, "Metal1", "Metal3")
     wire("Metal3", *rz_x, RZ_END, X_BUS)
@@ -542,7 +522,7 @@ def draw_pzc():
     vias(TWIN_X + 2.0, X_BUS, "Metal2", "Metal5")
 
     print(f"pzc: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
-    return layout
+    return canvas
 
 
 def main(arguments):
