@@ -106,7 +106,8 @@ extracted and schematic runs draw other offsets for the comparator with the same
 the schematic's pass at ff_hot before was a kinder draw. The runs are in `doc/failures.md`.
 
 The noise at the decision, 0.90 to 1.18 mV at 3 sigma (an estimate from `.noise`), is over
-the 0.3 mV row and stands on the pending list. The calibration row still closes with room,
+the 0.3 mV row and stands on the pending list. Most of it is the amplifier's tail current
+noise: a per-device breakdown, in `doc/failures.md`, puts 39 to 46 % of it in the tail bias. The calibration row still closes with room,
 because the worst zero error is 12.1 %.
 
 | pzc | amp_ota | amp_feedback |

@@ -26,6 +26,8 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carries the pair's well. The tail kicks INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dips by 5 to 10 mV and recovers in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Not fixed.
 
+**Noise at the decision of 0.90 to 1.18 mV at 3 sigma, against 0.3 mV.** It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs on the tree of commit 3346d28, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 31 % (ss_cold) to 37 % (ff_hot) of the noise power and the bench mirror that feeds it 6.6 to 7.5 %, both copied 44 times into the tail, and the tail device itself 7.6 to 8.3 %. The input pair gives 20 to 22 %, the mirror loads 10 to 12 %, the feedback resistors 6 % and the comparator's own pair about 2 %. A 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic amplifier at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. Not fixed.
+
 ## Comparator
 
 **Auxiliary tail in triode at ss_cold.** NMOS steering switches needed 0.6 V of gate drive at -20 C and 1.08 V, and the auxiliary gates sat too high for the tail. The steering switches became PMOS cascodes with their gates at a rail, which also holds the auxiliary drains at one level in both states, so the steering kicks nothing onto the holds. The hold reference became 5 uA through 64 kOhm of rppd, about 0.32 V at every corner.
