@@ -1,5 +1,7 @@
 * Bench references: VCM through 50 Ohm, VTH through 1 kOhm, IBIAS from a 10 uA source with 10 MOhm
-.subckt references VCM VTH IBIAS VSS vcm=0.15 vth_offset=11.3m
+* VTH sits 13.1 mV above VCM, which centres the counting threshold at the pad over the
+* three sign-off corners with mismatch (threshold bench, 20 samples each).
+.subckt references VCM VTH IBIAS VSS vcm=0.15 vth_offset=13.1m
 vcm_source vcm_source VSS {vcm}
 rcm vcm_source VCM 50
 vth_source vth_source VSS {vcm + vth_offset}

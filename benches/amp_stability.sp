@@ -5,7 +5,7 @@ amp_stability: drawn amplifier loop loaded by the comparator, loop gain by Tian'
 vdd vdd 0 {vdd}
 vcm vcmsource 0 0.15
 rcm vcmsource vcm 50
-vth_source vth_source 0 0.1613
+vth_source vth_source 0 0.1631
 rth vth_source vth 1k
 
 * bench bias current

@@ -29,8 +29,8 @@ vhigh high 0 {vdd}
 xpzc pad x vcm low low low high low vdd 0 pzc
 xamp x inp vcm iba vdd 0 amp
 
-* threshold, 11.3 mV above the baseline through 1 kOhm
-vvth vth_src 0 0.1613
+* threshold, 13.1 mV above the baseline through 1 kOhm
+vvth vth_src 0 0.1631
 rvth vth_src vth 1k
 
 * logic inputs through kit buffers

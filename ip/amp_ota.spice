@@ -4,16 +4,20 @@
 * tail bias
 * 10 uA diode
 xmb IB IB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1
-* 44 units, 440 uA tail: the gm for the count edge at ss_cold, with 56 mV left on the pair at ff_hot
+* 44 units, 440 uA tail: the gm for the count edge at ss_cold. It keeps 182 mV over
+* its vdsat at ss_cold, its tightest corner (schematic, at rest)
 xmt tail IB VDD VDD sg13_lv_pmos w=352u l=0.5u ng=44
 
 * input pair
-* The pair sits in its own n-well tied to the tail, so most of its gate
-* capacitance is bootstrapped. 450 um2 each. The 1.5 um length raises the
-* source-gate voltage and keeps the pair saturated at ff_hot, where the
-* tail sits only 0.34 V above the inputs.
-xm1 n1 INN tail tail sg13_lv_pmos w=300u l=1.5u ng=30
-xm2 n2 INP tail tail sg13_lv_pmos w=300u l=1.5u ng=30
+* 450 um2 each, in an n-well on VDD. With the well on the tail, an avalanche
+* step on X lifted the well with the tail and kicked n2 through xm2's
+* drain-to-well junction, which slowed the count edge by about 0.6 ns at
+* ss_cold. On VDD the body effect lifts the tail, so the pair keeps at least
+* 158 mV over its vdsat (ff_hot) where it had 56 mV, and the gate-to-well
+* capacitance that X now sees is taken out of CP in pzc. The 1.5 um length
+* raises the source-gate voltage for the same reason.
+xm1 n1 INN tail VDD sg13_lv_pmos w=300u l=1.5u ng=30
+xm2 n2 INP tail VDD sg13_lv_pmos w=300u l=1.5u ng=30
 
 * mirror loads
 * 655 um2 each, since the loads dominate the input-referred mismatch. W/L stays

@@ -83,8 +83,8 @@ xinvp4 bit_n4 B4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * pole resistor RP and capacitor CP to VCM
 xrp X VCM VSS rppd w=2u l=16u  $ 2.1 kOhm with CP puts the fast pole near 26.5 ns at tt
-xcp0 X VCM cap_cmim w=41.85u l=41.85u  $ 4 x 2.63 pF, set with the array and the extracted wiring on X
-xcp1 X VCM cap_cmim w=41.85u l=41.85u
-xcp2 X VCM cap_cmim w=41.85u l=41.85u
-xcp3 X VCM cap_cmim w=41.85u l=41.85u
+xcp0 X VCM cap_cmim w=40.25u l=40.25u  $ 4 x 2.44 pF, set with the array, the amplifier input and the extracted wiring on X
+xcp1 X VCM cap_cmim w=40.25u l=40.25u
+xcp2 X VCM cap_cmim w=40.25u l=40.25u
+xcp3 X VCM cap_cmim w=40.25u l=40.25u
 .ends pzc

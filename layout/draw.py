@@ -268,13 +268,13 @@ def draw_ota():
     drawing.mos_row("pmos", [(192, 1, 12, "VDD", "pg", "outh")], "VDD", well=True)
     drawing.y -= 3.0
 
-    # input pair, ABBA in its own well on the tail, dummies at both ends
+    # input pair, ABBA in its own well on VDD, dummies at both ends
     pair = {
         "A": (30, 1.5, 3, "tail", "INN", "n1"),
         "B": (30, 1.5, 3, "tail", "INP", "n2"),
-        "D": (30, 1.5, 3, "tail", "tail", "tail"),
+        "D": (30, 1.5, 3, "VDD", "VDD", "VDD"),
     }
-    drawing.mos_row("pmos", interleave("D" + "ABBA" * 5 + "D", pair), "tail", well=True, tap_every=4)
+    drawing.mos_row("pmos", interleave("D" + "ABBA" * 5 + "D", pair), "VDD", well=True, tap_every=4)
     drawing.y -= 3.0
 
     # mirror loads, ABBA with dummies
@@ -464,7 +464,7 @@ def draw_pzc():
     pin("X", "Metal2", -6.8, X_BUS - 0.15, RZ_END + 0.15, X_BUS + 0.15)
 
     # CP: four units from X (top plates) to VCM (one Metal5 sheet)
-    CP = 41.85
+    CP = 40.25
     CP_RIGHT = -8.6
     CP_BOTTOM = -17.4
     for column in range(2):
