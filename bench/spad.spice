@@ -4,6 +4,9 @@
 * rqcd scales RQ, so the pad's recovery time constant RQ CD moves with it.
 .subckt spad PAD TRIG VSS va=62 vb=60 rqcd=1
 vcathode supply VSS {va}
+* A start for the operating point: the cathode at VA and the pad near ground, not both at
+* 0 V, spares Newton a 60 V step through CD that failed for some mismatch draws.
+.nodeset v(cathode)={va} v(PAD)=0
 rs supply cathode 100
 cd cathode PAD 9p
 

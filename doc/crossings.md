@@ -12,18 +12,20 @@ The three sign-off corners pair slow transistors with low supply, cold and worst
 
 | Figure | Limit | tt_wcs | tt_bcs | ss_cold_bcs | ff_hot_wcs | ff_hot_low |
 |---|---|---|---|---|---|---|
-| fast pole at codes 0 and 31 (ns) | 20 to 35 | 31.8, 31.9 | 21.5, 21.6 | 21.4, 21.5 | 32.3, 32.3 | 21.8, 21.9 |
+| fast pole at codes 0 and 31 (ns) | 20 to 35 | 31.7, 31.8 | 21.7, 21.8 | 21.6, 21.7 | 32.0, 32.1 | 22.0, 22.1 |
 | zero ratio at code 0 | at most 0.70 | 0.566 | 0.300 | 0.331 | 0.498 | 0.265 |
 | zero ratio at code 31 | at least 1.30 | 3.12 | 1.66 | 1.84 | 2.75 | 1.47 |
-| attenuation at code 16 | 10 to 14 | 11.89 | 11.77 | 11.78 | 11.94 | 11.84 |
-| amplifier and auto-zero phase margins (deg) | at least 45 | 73.7, 59.7 | 59.4, 58.9 | 60.7, 60.1 | 71.6, 61.6 | 55.9, 62.9 |
-| threshold at the pad, code 16 (mV) | 65 to 135 | 107.3 | 103.9 | 113.2 | 97.4 | 100.7 |
-| decision offset (mV) | within 1.2 | 0.05 | 0.01 | 0.01 | 0.05 | 0.06 |
-| decision noise, 3 sigma, estimate (mV) | at most 0.3 | 0.99 | 0.98 | 0.87 | 1.16 | 1.17 |
-| comparator headroom (mV) | at least 50 | 97 | 73 | 55 | 79 | 54 |
+| attenuation at code 16 | 10 to 14 | 11.85 | 11.89 | 11.91 | 11.86 | 11.96 |
+| amplifier and auto-zero phase margins (deg) | at least 45 | 71.5, 62.0 | 56.7, 61.2 | 58.3, 65.3 | 69.1, 63.0 | 53.2, 64.4 |
+| threshold at the pad, code 16 (mV) | 65 to 135 | 105.9 | 103.9 | 111.2 | 98.4 | 100.7 |
+| decision offset (mV) | within 1.2 | 0.05 | 0.01 | 0.01 | 0.05 | 0.07 |
+| decision noise, 3 sigma, estimate (mV) | at most 0.3 | 0.92 | 0.96 | 0.85 | 1.08 | 1.14 |
+| comparator headroom (mV) | at least 50 | 90 | 72 | 53 | 71 | 48 (missed) |
 
-The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.06 % (200 ns) and 0.78 % (100 ns) apart, and a worst delay of 4.14 ns (final code 18).
+The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.19 % (200 ns) and 0.48 % (100 ns) apart, and a worst delay of 4.05 ns (final code 18).
 
-The network rows come from runs before the comparator's first stage lost its cascodes, since the `network` bench holds no comparator. The other rows and the frontend run were made again with the comparator of commit 1fab189 and the wider loads, auto-zero pair body and second stage after it. The first run at the crossings found the comparator short of headroom at ff_hot_wcs (-1 mV, the auto-zero pair) and ff_hot_low (32 mV, the counting pair), which those changes mended (`doc/failures.md`).
+Every figure above comes from runs of commit e35b077 (`signoff sim build/cross.toml network stability threshold decision headroom --corner ... --samples 0`, and `frontend` at ff_hot_low), with the amplifier's pair in its VDD well, CP of four 2.44 pF units and VTH 13.1 mV above VCM. The SPAD model's start for the operating point and the longer pseudo-transient fallback came after these runs; they change only how an operating point is found.
 
-Every row that the sign-off corners meet is met at the crossings too, with the same margins within a few percent, so no crossing needed a row of its own. The decision noise misses at every crossing as it does at the sign-off corners, and it stands on the pending list. The comparator's headroom is met at every crossing, with 54 mV at ff_hot_low and 55 mV at ss_cold_bcs the least.
+The comparator's headroom misses at ff_hot_low: while counting, its pair device on OUTA (xm1) keeps 48 mV over its vdsat. With VTH at its former 11.3 mV above VCM the same circuit keeps 53.9 mV there (one `headroom` run at ff_hot_low), so the cause is the higher VTH, which unbalances the first stage further at rest and takes vds from the side of the pair that conducts more. This stands on the pending list (`crossings`), because the sign-off corners do not show it. Every other row that the sign-off corners meet is met at the crossings too. The decision noise misses at every crossing as it does at the sign-off corners, and it stands on the pending list.
+
+An earlier run at the crossings found the comparator short of headroom at ff_hot_wcs (-1 mV, the auto-zero pair) and ff_hot_low (32 mV, the counting pair), which the wider loads, the auto-zero pair's body on VDD and the wider second stage mended (`doc/failures.md`).

@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Ringing after a large avalanche.** With a 1 kOhm pull-down, OUT could fall only with a time constant of about 2.7 ns (1 kOhm and about 2.7 pF of Cc, Cf and the comparator input). The follower cut off on the falling edge and OUTA rang by 70 mV for 100 ns, giving 849 comparator edges in the ss_cold frontend run, which the small-signal stability bench (48 to 60 deg) did not show. Fixed with a 330 Ohm pull-down (450 uA).
 
-**The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carries the pair's well. The tail kicks INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dips by 5 to 10 mV and recovers in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Not fixed.
+**The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carried the pair's well. The tail kicked INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dipped by 5 to 10 mV and recovered in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Fixed by putting the pair's well on VDD. In a scratch deck at ss_cold (avalanche 1.0 us after the previous one, code 8, schematic amplifier) the count delay fell from 5.02 to 4.65 ns, and in the sign-off runs with pzc and amp extracted the worst delay fell from 5.81 to 5.17 ns (5.55 to 5.04 ns on the schematic). The body effect lifts the tail, so the pair's least margin over vdsat rose from 56 to 158 mV (ff_hot) and the tail device keeps 182 mV (ss_cold). X now sees the pair's gate-to-well capacitance, which lengthened the fast pole by about 6 %, so CP went from four 2.63 pF units to four 2.44 pF units (fast pole 21.9 to 31.6 ns). The amplifier's phase margin fell from 57.3 to 54.4 deg at ff_hot.
 
 **Noise at the decision of 0.90 to 1.18 mV at 3 sigma, against 0.3 mV.** It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs on the tree of commit 3346d28, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 31 % (ss_cold) to 37 % (ff_hot) of the noise power and the bench mirror that feeds it 6.6 to 7.5 %, both copied 44 times into the tail, and the tail device itself 7.6 to 8.3 %. The input pair gives 20 to 22 %, the mirror loads 10 to 12 %, the feedback resistors 6 % and the comparator's own pair about 2 %. A 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic amplifier at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. Not fixed.
 
@@ -87,6 +87,8 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. A shunt of 1 TOhm on every node (`rshunt=1e12`) cured the nominal runs, but under mismatch 9 of 60 threshold runs and 1 of 30 calibration runs at ss_cold still failed. The threshold and power benches now auto-zero the comparator for the first 50 ns, as at power-up, so that the holds start defined, and the sign-off options carry `rshunt=1e10`, which the failing samples all passed. A 10 GOhm shunt droops a 1 pF hold at 0.32 V by about 32 uV/us, equally on both holds, which the auxiliary pair rejects as common mode.
 
+**The counting threshold fell by 10 to 16 mV with the pair's well on VDD.** Without the input kick, OUTA rises further for the same pad step, so with VTH 11.3 mV above VCM the means at the pad fell to 88.8 (tt), 96.5 (ss_cold) and 80.5 mV (ff_hot), and ff_hot reached 53.2 mV at 3 sigma (threshold bench, 20 samples each, pzc and amp extracted). The spread over the three corners, 53.2 to 118.4 mV, was 65 mV wide against the row's 70 mV, where the kick had made it 73 mV. VTH now sits 13.1 mV above VCM, which centres it: 13.0 mV gave 77.8 to 128.0 (tt), 88.7 to 132.7 (ss_cold) and 65.8 to 122.3 mV (ff_hot), and each 0.1 mV of VTH moves the threshold by about 0.8 mV. The row is met with little to spare (see the README).
+
 **Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch seeds gave 74.2 to 118.9 mV at 3 sigma on the schematic (mean 96.5, sigma 7.5 mV) but 57.9 to 120.9 mV with pzc and the amplifier extracted (mean 89.4, sigma 10.5 mV). Most of the difference is the draw. ngspice draws the kit's mismatch device by device in netlist order, and the extracted pzc holds 104 devices against 72 (the dummy units) and amp_ota 148 against 14 (one a finger), so with the same seed every comparator, bias and buffer device after them in `core` gets another value. We ran both again from a copy of `core` that places the comparator, bias and buffers first, so that each seed gives them the same offsets:
 
 | ff_hot, 20 samples, comparator drawn first | Schematic | Extracted |
@@ -105,7 +107,7 @@ The schematic misses the row as well, and the two agree sample by sample with a 
 | OUTA above VCM at rest (mV) | 0.293 | 0.293 |
 | amplifier output offset, sigma of 200 samples (mV) | 0.683 | 0.525 |
 
-The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of that, 3.1 % is in the network and 0.4 % in the amplifier. The drawn array couples PAD to X through the TopMetal1 sheet over the units and the bottom-plate tracks of the bits that are on, which raises the zero at code 16 from 0.871 to 0.913 us. The 5.32 um unit was sized for that coupling, so the schematic network is the one that is off. The drawn amplifier has no offset of its own, and its offset spreads less than the schematic's. The kit draws w and l once per device with a fixed sigma of 4 and 2 nm, which does not scale with area, so a schematic device of 30 fingers puts one length error on all of them, while the drawn fingers each have their own. A diode-connected 300u/1.5u PMOS of 30 fingers spreads by 0.156 mV in Vgs (100 copies at ff_hot), 30 separate fingers by 0.098 mV, and the single device by 0.108 mV with the w and l mismatch set to zero, near the 0.104 mV of delvto alone. The amplifier's mismatch figures from its schematic are therefore about 30 % high. Nothing in pzc or the amplifier needs fixing for this. At ff_hot the row needs a smaller comparator offset or a mean nearer 100 mV, of which the replica drift in the amplifier costs about 6 mV. The row is on the pending list.
+The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of that, 3.1 % is in the network and 0.4 % in the amplifier. The drawn array couples PAD to X through the TopMetal1 sheet over the units and the bottom-plate tracks of the bits that are on, which raises the zero at code 16 from 0.871 to 0.913 us. The 5.32 um unit was sized for that coupling, so the schematic network is the one that is off. The drawn amplifier has no offset of its own, and its offset spreads less than the schematic's. The kit draws w and l once per device with a fixed sigma of 4 and 2 nm, which does not scale with area, so a schematic device of 30 fingers puts one length error on all of them, while the drawn fingers each have their own. A diode-connected 300u/1.5u PMOS of 30 fingers spreads by 0.156 mV in Vgs (100 copies at ff_hot), 30 separate fingers by 0.098 mV, and the single device by 0.108 mV with the w and l mismatch set to zero, near the 0.104 mV of delvto alone. The amplifier's mismatch figures from its schematic are therefore about 30 % high. Nothing in pzc or the amplifier needs fixing for this. At ff_hot the row then needed a smaller comparator offset or a mean nearer 100 mV, of which the replica drift in the amplifier cost about 6 mV. It was met once the amplifier lost its input kick and VTH was set again (the entry above).
 
 **Comparator offset while counting is over its budget.** The comparator without cascodes trips 0.80 mV sigma from balance at ff_hot (20 samples of a deck that ramps INP by 25 mV in 2 us after auto-zero, comparator alone, schematic), against the 0.35 mV of the plan. Three sizings were tried on the same seeds:
 
@@ -115,11 +117,13 @@ The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of tha
 | second and third stages 1 um long | 0.75 | not run |
 | loads 168u/2u | 0.68 | 1.86 |
 
-From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided by a counting gain of only 7) and the pair about 0.36 mV. Larger loads put their drain and gate capacitance on D and cost 0.19 ns, which the timing row (5.81 ns at ss_cold with pzc and amp extracted) cannot spare. Not fixed. The threshold row at ff_hot is on the pending list.
+From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided by a counting gain of only 7) and the pair about 0.36 mV. Larger loads put their drain and gate capacitance on D and cost 0.19 ns, which the timing row could not spare at 5.81 ns (ss_cold, pzc and amp extracted). Not fixed: with the amplifier's kick gone the delay is 5.17 ns and the threshold row is met, and the larger loads would take 0.19 ns of the 0.96 ns left on the schematic for the comparator's own extraction and mismatch for about 1.5 mV of threshold margin.
 
 **One threshold sample stopped with a time step too small** at ff_hot, 11 ns after the avalanche, when the bench's step was allowed to grow to 1 ns. The bench keeps its 0.1 ns step.
 
 ## Benches
+
+**One threshold run lost its operating point.** In the sign-off run of the working tree before commit e35b077, ss_cold sample 13 stopped with 'Transient op failed, timestep too small' at two excess biases: Newton, gmin and source stepping failed, and ngspice's pseudo-transient fallback, 100 ns steps to 10 us by default, went to NaN node voltages. A plain `op` of the same circuit converged by source stepping, and removing the SPAD's hold feedback, an `off` start for its switch or an `op` before the transient each cured some biases and not others. Fixed with `optran 1 1 1 1n 1u 0` in the sign-off start-up file (`[spice] init`): the same methods run first, and the fallback takes 1 ns steps to 1 us, which converged at every bias of that sample and left its threshold at 92.65 mV.
 
 **Network bench gave an attenuation of 8e-4.** All four test circuits of the deck shared one VCM node behind 50 Ohm, and the 1 A test current into the pad of one circuit drove the shared VCM by volts. Fixed by giving every circuit its own VCM resistor and scaling the test sources to realistic levels.
 
