@@ -129,10 +129,12 @@ that cut, nominal devices.
        the extra drain capacitance costs little. A cross-coupled pair, switched on with the
        auxiliary pair, gives a gain of 22 to 33 in auto-zero and CAL. Loads of 84 um and the
        auto-zero pair's body on VDD keep the margin at the crossings of the ranges too. The
-       least margin over vdsat is 99 mV (tt), 57 mV (ss_cold) and 74 mV (ff_hot), and the
-       decision residual at ff_hot is -0.29 to +0.34 mV at 3 sigma (sign-off run of commit
-       86f6317, pzc and amp extracted). At the crossings the least is 54 mV, at ff_hot and
-       1.08 V (``signoff sim`` runs outside CI, nominal).
+       least margin over vdsat is 92 mV (tt), 57 mV (ss_cold) and 73 mV (ff_hot), and the
+       decision residual at ff_hot is -0.28 to +0.35 mV at 3 sigma (clean-clone CI run of
+       commit 53fe141, pzc and amp extracted). At the crossing of fast, hot and 1.08 V the
+       counting pair keeps only 48 mV, since VTH rose from 11.3 to 13.1 mV above VCM
+       (``signoff sim`` runs of commit e35b077 outside CI, nominal); that is on the pending
+       list.
        The load mismatch was not taken down with it. Counting, the comparator's offset is
        0.80 mV sigma at ff_hot (20 samples of a trip-point deck), of which the loads give about
        0.6 mV, and loads of four times the area cut it to 0.68 mV but cost 0.19 ns of delay.
@@ -146,12 +148,13 @@ that cut, nominal devices.
      - No NMOS with its drain on the 0.15 V output keeps 50 mV over vdsat (its vdss is 92 to
        135 mV even in weak inversion), so the second stage now drives an inner node one Vgs
        higher and an NMOS follower with a 330 Ohm rppd pull-down drives OUT. The pair is
-       300u/1.5u for headroom at ff_hot and the loads 156u/4.2u for matching. The DC loop gain
+       300u/1.5u in an n-well on VDD, whose body effect lifts the tail and gives the pair
+       158 mV over vdsat at ff_hot, and the loads are 156u/4.2u for matching. The DC loop gain
        is 44.8 to 48.3 dB (schematic, nominal, a scratch run while designing). The
        amplifier's devices are probed on the schematic, because the extracted netlist numbers
        them anew.
-     - ``stability`` row; a schematic run of a copy of the ``headroom`` bench that lists the
-       amplifier's devices, outside CI (least 56 mV, README)
+     - ``stability`` row; schematic runs of a copy of the ``headroom`` bench that lists the
+       amplifier's devices, outside CI (least 90 mV at rest, README)
    * - D3
      - An avalanche 1.0 us after the previous one took 6.02 ns at ss_cold, against the 6 ns
        row, with extraction still to come. VTH had no decoupling and was kicked by 2.5 to
@@ -159,11 +162,13 @@ that cut, nominal devices.
      - serious
      - VTH decoupled on chip, now by 5 pF, since without the first-stage cascodes the pair
        couples D2 onto VTH. The comparator's first stage rests nearer balance while counting
-       (switched 2.6 kOhm across its outputs) and its second stage is three fingers wide,
-       which took the comparator's share at ss_cold from 2.3 to 2.7 ns down to 1.76 ns, and
-       the worst delay is 5.81 ns at ss_cold (sign-off run of commit 86f6317, extracted pzc
-       and amp). The amplifier's share (4.05 ns) grew with the follower output stage, so the
-       5.0 ns aim at ss_cold is not reached (5.55 ns on the schematic, see the README).
+       (switched 2.6 kOhm across its outputs) and its second stage is three fingers wide. The
+       amplifier's pair moved into an n-well on VDD, which removed the kick of the avalanche
+       step onto n2 and took the worst delay at ss_cold from 5.81 to 5.17 ns with VTH 11.3 mV
+       above VCM. VTH then had to rise to 13.1 mV to centre the threshold, and the worst delay
+       is 5.60 ns at ss_cold (3.81 ns to OUTA crossing VTH, 1.79 ns in the comparator;
+       clean-clone CI run of commit 53fe141, extracted pzc and amp). The 5.0 ns aim on the
+       schematic is not reached: 5.31 ns there (see the README).
      - ``timing`` row; the ``frontend`` bench prints the split at OUTA crossing VTH and the
        spacing of the worst case
    * - D4

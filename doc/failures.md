@@ -87,7 +87,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The DC operating point failed at ss_cold for some SPAD biases.** With AZ low, the two hold nodes of the comparator are tied only to gates and to off switches, and gmin and source stepping failed for about one excess bias in three, in every bench that starts in counting mode. A shunt of 1 TOhm on every node (`rshunt=1e12`) cured the nominal runs, but under mismatch 9 of 60 threshold runs and 1 of 30 calibration runs at ss_cold still failed. The threshold and power benches now auto-zero the comparator for the first 50 ns, as at power-up, so that the holds start defined, and the sign-off options carry `rshunt=1e10`, which the failing samples all passed. A 10 GOhm shunt droops a 1 pF hold at 0.32 V by about 32 uV/us, equally on both holds, which the auxiliary pair rejects as common mode.
 
-**The counting threshold fell by 10 to 16 mV with the pair's well on VDD.** Without the input kick, OUTA rises further for the same pad step, so with VTH 11.3 mV above VCM the means at the pad fell to 88.8 (tt), 96.5 (ss_cold) and 80.5 mV (ff_hot), and ff_hot reached 53.2 mV at 3 sigma (threshold bench, 20 samples each, pzc and amp extracted). The spread over the three corners, 53.2 to 118.4 mV, was 65 mV wide against the row's 70 mV, where the kick had made it 73 mV. VTH now sits 13.1 mV above VCM, which centres it: 13.0 mV gave 77.8 to 128.0 (tt), 88.7 to 132.7 (ss_cold) and 65.8 to 122.3 mV (ff_hot), and each 0.1 mV of VTH moves the threshold by about 0.8 mV. The row is met with little to spare (see the README).
+**The counting threshold fell by 10 to 16 mV with the pair's well on VDD.** Without the input kick, OUTA rises further for the same pad step, so with VTH 11.3 mV above VCM the means at the pad fell to 88.8 (tt), 96.5 (ss_cold) and 80.5 mV (ff_hot), and ff_hot reached 53.2 mV at 3 sigma (threshold bench, 20 samples each, pzc and amp extracted). The spread over the three corners, 53.2 to 118.4 mV, was 65 mV wide against the row's 70 mV, where the kick had made it 73 mV. VTH now sits 13.1 mV above VCM, which centres it: 13.0 mV gave 77.8 to 128.0 (tt), 88.7 to 132.7 (ss_cold) and 65.8 to 122.3 mV (ff_hot), and each 0.1 mV of VTH moves the threshold by about 0.8 mV. With 13.1 mV the clean-clone CI run of commit 53fe141 gives 66.3 to 134.2 mV, met by 0.8 mV at the ss_cold upper end. The higher VTH costs delay: the worst avalanche, 1.0 us after the previous one, reaches it later, and the ss_cold delay went from 5.17 to 5.60 ns. Not fixed: the thin margin is on the pending list.
 
 **Threshold spread wider with the amplifier extracted.** At ff_hot the same 20 mismatch seeds gave 74.2 to 118.9 mV at 3 sigma on the schematic (mean 96.5, sigma 7.5 mV) but 57.9 to 120.9 mV with pzc and the amplifier extracted (mean 89.4, sigma 10.5 mV). Most of the difference is the draw. ngspice draws the kit's mismatch device by device in netlist order, and the extracted pzc holds 104 devices against 72 (the dummy units) and amp_ota 148 against 14 (one a finger), so with the same seed every comparator, bias and buffer device after them in `core` gets another value. We ran both again from a copy of `core` that places the comparator, bias and buffers first, so that each seed gives them the same offsets:
 
