@@ -112,7 +112,7 @@ the area cut it to 0.68 mV but cost 0.19 ns. The runs are in `doc/failures.md`.
 
 The noise at the decision, 0.83 to 1.16 mV at 3 sigma (an estimate from `.noise`), is over
 the 0.3 mV row and stands on the pending list. Most of it is the amplifier's tail current
-noise: a per-device breakdown, in `doc/failures.md`, puts 39 to 46 % of it in the tail bias.
+noise: a per-device breakdown, in `doc/failures.md`, puts 33 to 42 % of it in the tail bias (scratch `.noise` runs outside CI, extracted pzc and amp).
 The calibration row still closes with room, because the worst zero error is 11.9 %.
 
 | pzc | amp_ota | amp_feedback |

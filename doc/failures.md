@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carried the pair's well. The tail kicked INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dipped by 5 to 10 mV and recovered in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Fixed by putting the pair's well on VDD. In a scratch deck at ss_cold (avalanche 1.0 us after the previous one, code 8, schematic amplifier) the count delay fell from 5.02 to 4.65 ns, and in the sign-off runs with pzc and amp extracted the worst delay fell from 5.81 to 5.17 ns (5.55 to 5.04 ns on the schematic). The body effect lifts the tail, so the pair's least margin over vdsat rose from 56 to 158 mV (ff_hot) and the tail device keeps 182 mV (ss_cold). X now sees the pair's gate-to-well capacitance, which lengthened the fast pole by about 6 %, so CP went from four 2.63 pF units to four 2.44 pF units (fast pole 21.9 to 31.6 ns). The amplifier's phase margin fell from 57.3 to 54.4 deg at ff_hot.
 
-**Noise at the decision of 0.90 to 1.18 mV at 3 sigma, against 0.3 mV.** It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs on the tree of commit 3346d28, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 31 % (ss_cold) to 37 % (ff_hot) of the noise power and the bench mirror that feeds it 6.6 to 7.5 %, both copied 44 times into the tail, and the tail device itself 7.6 to 8.3 %. The input pair gives 20 to 22 %, the mirror loads 10 to 12 %, the feedback resistors 6 % and the comparator's own pair about 2 %. A 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic amplifier at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. Not fixed.
+**Noise at the decision of 0.83 to 1.16 mV at 3 sigma, against 0.3 mV** (clean-clone CI run of commit 53fe141). It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs of the tree of commit e9b1a93, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 27 % (ss_cold) to 34 % (ff_hot) of the noise power and the bench mirror that feeds it 5.8 to 6.9 %, both copied 44 times into the tail, and the tail device itself about 8 %. The input pair gives 20 to 24 %, the mirror loads 11 to 13 %, the feedback resistors 6 % and the comparator's own pair 4 to 7 %. The per-device parts add up to 107 to 112 % of the total, so these shares are rough. The same breakdown before the pair moved to its VDD well (tree of commit 3346d28) gave much the same, 39 to 46 % in the tail bias. On that earlier amplifier, a 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. Not fixed.
 
 ## Comparator
 
@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **Count delay of 3 ns against the 2 ns budget.** The first stage rested at its gain times the 10 mV threshold difference and had to slew back before the second stage tripped. An ideal clamp of 80 mV on its outputs gave 1.97 ns, but any one-device clamp turns on by only an e-fold per 33 mV, so a clamp at 60 mV already conducts at balance and halves the gain. Fixed instead by cutting the capacitance on the first-stage outputs with PMOS cascodes (body on their own source, since with the body on VDD they pushed the main pair into triode), a shorter main pair of the same area for more gm, a 700 uA tail, and larger inverters. The shorter pair lowered the auto-zero loop gain to 38.6 dB at ff_hot, which a wider auxiliary pair on a 120 uA tail restored, and the auto-zero gain fell to 20.1 at ff_hot, which a stronger cross-coupled pair restored. The ramp delay is now 1.94 to 1.96 ns and the comparator draws 0.91 mA at tt. Nineteen variants were tried on the way.
 
-**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg, and that scratch deck reached a CAL gain of 41 with 188 fF on D, but its auxiliary path was 0.15 V short at ff_hot and its flipped second stage took 8.5 ns. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. With the later changes for the crossings, the least margin over vdsat in the `headroom` bench is 57 to 99 mV over the sign-off corners.
+**First stage in triode in auto-zero and CAL at every corner.** With the cascode gates at VSS, MD sits one cascode Vsg above ground while the NMOS loads hold D at their Vgs, and the 0.25 to 0.26 V between S and D is less than the vdsats of the stack. At ff_hot in auto-zero S sits at 0.61 V and the pair, cascode and load need at least 0.47 V of vdsat even when wide. A folded cascode was tried twice. With NMOS sinks on the common-mode loop, D rests at the sinks' Vgs and the sink and cascode missed their vdsat by 62 mV at ff_hot (sinks 100u/1u at 500 uA, F at 0.17 V). With PMOS loads on the loop, D follows VDD - Vsg, and that scratch deck reached a CAL gain of 41 with 188 fF on D, but its auxiliary path was 0.15 V short at ff_hot and its flipped second stage took 8.5 ns. Fixed by taking the cascodes out. Once the switched 2.6 kOhm sets the counting time constant, the pair's drain capacitance on D costs little, and the first-stage delay at ss_cold was 0.62 ns against 0.68 ns with the cascodes. With the later changes for the crossings, the least margin over vdsat in the `headroom` bench is 57 to 92 mV over the sign-off corners (clean-clone CI run of commit 53fe141).
 
 **CAL gain of 12 at ff_hot without the cascodes.** The 0.25 um pair's own output resistance loads D once its drain is no longer shielded, and the residual offset after auto-zero grew from about 0.14 to 0.25 mV sigma at ff_hot. The always-on cross-coupled pair had made the counting stage 0.3 ns slower. Fixed with a 5u/1u cross-coupled pair switched on with the auxiliary pair (auto-zero and CAL only), which gives a CAL gain of 23 (ff_hot), 32 (tt) and 39 (ss_cold) and a counting gain of 7 to 10. With the wider loads that came later for the crossings, the CAL gain is 22 (ff_hot) and 33 (ss_cold).
 
