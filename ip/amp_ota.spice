@@ -15,7 +15,7 @@ xmt tail IB VDD VDD sg13_lv_pmos w=352u l=0.5u ng=44
 * ss_cold. On VDD the body effect lifts the tail, so the pair keeps at least
 * 158 mV over its vdsat (ff_hot) where it had 56 mV, and the gate-to-well
 * capacitance that X now sees is taken out of CP in pzc. The 1.5 um length
-* raises the source-gate voltage for the same reason.
+* raises the source-gate voltage, which lifts the tail and adds to that margin.
 xm1 n1 INN tail VDD sg13_lv_pmos w=300u l=1.5u ng=30
 xm2 n2 INP tail VDD sg13_lv_pmos w=300u l=1.5u ng=30
 

@@ -24,7 +24,7 @@ The three sign-off corners pair slow transistors with low supply, cold and worst
 
 The frontend bench ran once at ff_hot_low, calibration from reset and then the burst: 0 miscounted avalanches, both 200 ns pairs and both 100 ns pairs counted, test-charge pairs 0.19 % (200 ns) and 0.48 % (100 ns) apart, and a worst delay of 4.05 ns (final code 18).
 
-Every figure above comes from runs of commit e35b077 (`signoff sim build/cross.toml network stability threshold decision headroom --corner ... --samples 0`, and `frontend` at ff_hot_low), with the amplifier's pair in its VDD well, CP of four 2.44 pF units and VTH 13.1 mV above VCM. The SPAD model's start for the operating point and the longer pseudo-transient fallback came after these runs; they change only how an operating point is found.
+Every figure above comes from runs of commit e35b077 (`signoff sim build/cross.toml network stability threshold decision headroom --corner ... --samples 0`, and `frontend` at ff_hot_low), with the amplifier's pair in its VDD well, CP of four 2.44 pF units and VTH 13.1 mV above VCM. The SPAD model's start for the operating point came after these runs; it changes only how an operating point is found.
 
 The comparator's headroom misses at ff_hot_low: while counting, its pair device on OUTA (xm1) keeps 48 mV over its vdsat. With VTH at its former 11.3 mV above VCM the same circuit keeps 53.9 mV there (one `headroom` run at ff_hot_low), so the cause is the higher VTH, which unbalances the first stage further at rest and takes vds from the side of the pair that conducts more. This stands on the pending list (`crossings`), because the sign-off corners do not show it. Every other row that the sign-off corners meet is met at the crossings too. The decision noise misses at every crossing as it does at the sign-off corners, and it stands on the pending list.
 

@@ -123,7 +123,7 @@ From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided 
 
 ## Benches
 
-**One threshold run lost its operating point.** In the sign-off run of the working tree before commit e35b077, ss_cold sample 13 stopped with 'Transient op failed, timestep too small' at two excess biases: Newton, gmin and source stepping failed, and ngspice's pseudo-transient fallback, 100 ns steps to 10 us by default, went to NaN node voltages. A plain `op` of the same circuit converged by source stepping, and removing the SPAD's hold feedback, an `off` start for its switch or an `op` before the transient each cured some biases and not others. A longer pseudo-transient, `optran 1 1 1 1n 1u 0`, converged there but left another sample (ss_cold, sample 4) with its pad at 6.3 V, since CD discharges through RQ with a time constant near 1 us, and that run printed no threshold. Fixed at the cause instead: the SPAD model gives the operating point a start, the cathode at VA and the pad at 0 V (`.nodeset` in `bench/spad.spice`), which spares Newton the 60 V step through CD. With it, every threshold run converges without any fallback (threshold bench, 60 runs, and the clean-clone CI run of commit 53fe141, in which no run needed gmin or source stepping to fail over). The pseudo-transient setting was then taken out again, so a failure stays loud.
+**One threshold run lost its operating point.** In the sign-off run of the working tree before commit e35b077, ss_cold sample 13 stopped with 'Transient op failed, timestep too small' at two excess biases: Newton, gmin and source stepping failed, and ngspice's pseudo-transient fallback, 100 ns steps to 10 us by default, went to NaN node voltages. A plain `op` of the same circuit converged by source stepping, and removing the SPAD's hold feedback, an `off` start for its switch or an `op` before the transient each cured some biases and not others. A longer pseudo-transient, `optran 1 1 1 1n 1u 0`, converged there but left another sample (ss_cold, sample 4) with its pad at 6.3 V, since CD discharges through RQ with a time constant near 1 us, and that run printed no threshold. Fixed at the cause instead: the SPAD model gives the operating point a start, the cathode at VA and the pad at 0 V (`.nodeset` in `bench/spad.spice`), which spares Newton the 60 V step through CD. With it, every threshold run converges without any fallback (threshold bench, 60 runs, and the clean-clone CI run of commit e9b1a93, in which no operating point of any bench needed more than Newton and gmin stepping). The pseudo-transient setting was then taken out again, so a failure stays loud.
 
 **Network bench gave an attenuation of 8e-4.** All four test circuits of the deck shared one VCM node behind 50 Ohm, and the 1 A test current into the pad of one circuit drove the shared VCM by volts. Fixed by giving every circuit its own VCM resistor and scaling the test sources to realistic levels.
 
