@@ -22,29 +22,35 @@ module quench (
   real step_ns = 0.5;
 
   // SPAD and pad
-  real excess_v = 2.0;
-  real hold_drop_v = 0.1;
-  real pad_rest_v = 0.0;
-  real tau_rise_ns = 12.0;
-  real tau_r_ns = 1000.0;
+  real excess_v;
+  real hold_drop_v;
+  real pad_rest_v;
+  real tau_rise_ns;
+  real tau_r_ns;
 
   // Network, one entry per code
-  real vcm_v = 0.15;
+  real vcm_v;
   real tau_p_ns[32];
   real tau_z_ns[32];
   real division[32];
 
   // Amplifier
-  real gain = 2.0;
-  real tau_amp_ns = 1.0;
-  real slew_v_per_ns = 0.3;
-  real clip_high_v = 1.1;
-  real clip_low_v = 0.0;
+  real gain;
+  real tau_amp_ns;
+  real slew_v_per_ns;
+  real clip_high_v;
+  real clip_low_v;
 
   // Comparator
-  real threshold_v = 0.015;
-  real hysteresis_v = 0.003;
-  real delay_ns = 3.0;
+  // The threshold stays out of reach until set_threshold has fired its shot. The decision
+  // offset and noise act only with CAL high, and a testbench draws them from the sigmas.
+  real threshold_v = 10.0;
+  real hysteresis_v;
+  real delay_ns;
+  real offset_sigma_v;
+  real noise_sigma_v;
+  real decision_offset_v = 0.0;
+  real decision_noise_v = 0.0;
 
   logic       avalanche;
   logic       arrival;
@@ -55,15 +61,7 @@ module quench (
   real        stored_v;
   real        pad_before;
 
-  initial begin
-    for (int i = 0; i < 32; i++) begin
-      tau_p_ns[i] = 26.0;
-      tau_z_ns[i] = 1000.0;
-      division[i] = 0.0015;
-    end
-    out = 1'b0;
-    reset_state();
-  end
+  initial out = 1'b0;
 
   task automatic reset_state();
     pad           = pad_rest_v;
@@ -78,68 +76,135 @@ module quench (
     decision      = 1'b0;
   endtask
 
-  // Icarus cannot case on a string, so the names go through an if chain.
-  function automatic bit set_parameter(input string name, input real value);
-    if (name == "step_ns") step_ns = value;
-    else if (name == "excess_v") excess_v = value;
-    else if (name == "hold_drop_v") hold_drop_v = value;
-    else if (name == "pad_rest_v") pad_rest_v = value;
-    else if (name == "tau_rise_ns") tau_rise_ns = value;
-    else if (name == "tau_r_ns") tau_r_ns = value;
-    else if (name == "vcm_v") vcm_v = value;
-    else if (name == "gain") gain = value;
-    else if (name == "tau_amp_ns") tau_amp_ns = value;
-    else if (name == "slew_v_per_ns") slew_v_per_ns = value;
-    else if (name == "clip_high_v") clip_high_v = value;
-    else if (name == "clip_low_v") clip_low_v = value;
-    else if (name == "threshold_v") threshold_v = value;
-    else if (name == "hysteresis_v") hysteresis_v = value;
-    else if (name == "delay_ns") delay_ns = value;
-    else return 1'b0;
-    return 1'b1;
+  // File parameters, each required exactly once
+  localparam int PARAMETERS = 15;
+
+  function automatic string parameter_name(input int index);
+    case (index)
+      0:       return "excess_v";
+      1:       return "hold_drop_v";
+      2:       return "pad_rest_v";
+      3:       return "tau_rise_ns";
+      4:       return "tau_r_ns";
+      5:       return "vcm_v";
+      6:       return "gain";
+      7:       return "tau_amp_ns";
+      8:       return "slew_v_per_ns";
+      9:       return "clip_high_v";
+      10:      return "clip_low_v";
+      11:      return "hysteresis_v";
+      12:      return "delay_ns";
+      13:      return "offset_sigma_v";
+      14:      return "noise_sigma_v";
+      default: return "";
+    endcase
+  endfunction
+
+  // The index of the parameter set, or -1 for an unknown name
+  function automatic int set_parameter(input string name, input real value);
+    int index;
+    index = -1;
+    for (int i = 0; i < PARAMETERS; i++) if (parameter_name(i) == name) index = i;
+    case (index)
+      0:  excess_v = value;
+      1:  hold_drop_v = value;
+      2:  pad_rest_v = value;
+      3:  tau_rise_ns = value;
+      4:  tau_r_ns = value;
+      5:  vcm_v = value;
+      6:  gain = value;
+      7:  tau_amp_ns = value;
+      8:  slew_v_per_ns = value;
+      9:  clip_high_v = value;
+      10: clip_low_v = value;
+      11: hysteresis_v = value;
+      12: delay_ns = value;
+      13: offset_sigma_v = value;
+      14: noise_sigma_v = value;
+      default: ;
+    endcase
+    return index;
   endfunction
 
   // Reads "name value" lines, and "code N tau_p_ns tau_z_ns division" lines for the table.
+  // An unknown name, a name given twice or a missing one is an error, so that no figure of
+  // the model falls back to a default instead of a block simulation.
   task automatic load_parameters(input string path, output int status);
     int    file;
     int    index;
     string name;
     real   value, pole, zero, ratio;
     int    codes_seen;
+    bit    code_seen[32];
+    bit    seen[PARAMETERS];
     status     = 0;
     codes_seen = 0;
+    for (int i = 0; i < 32; i++) code_seen[i] = 1'b0;
+    for (int i = 0; i < PARAMETERS; i++) seen[i] = 1'b0;
     file       = $fopen(path, "r");
     if (file == 0) begin
       $display("quench: cannot open %s", path);
       status = 1;
       return;
     end
-    while ($fscanf(file, "%s", name) == 1) begin
+    while (status == 0 && $fscanf(file, "%s", name) == 1) begin
       if (name == "code") begin
         if ($fscanf(file, "%d %f %f %f", index, pole, zero, ratio) != 4 || index < 0 || index > 31
-            || pole <= 0 || zero <= 0 || ratio <= 0) begin
-          $display("quench: bad code line in %s", path);
+            || pole <= 0 || zero <= 0 || ratio <= 0 || code_seen[index]) begin
+          $display("quench: bad or repeated code line in %s", path);
           status = 1;
-          break;
+        end else begin
+          tau_p_ns[index]   = pole;
+          tau_z_ns[index]   = zero;
+          division[index]   = ratio;
+          code_seen[index]  = 1'b1;
+          codes_seen++;
         end
-        tau_p_ns[index] = pole;
-        tau_z_ns[index] = zero;
-        division[index] = ratio;
-        codes_seen++;
       end else if ($fscanf(file, "%f", value) != 1) begin
         $display("quench: no value for %s in %s", name, path);
         status = 1;
-        break;
       end else begin
-        if (!set_parameter(name, value)) $display("quench: %s is not a parameter, ignored", name);
+        index = set_parameter(name, value);
+        if (index < 0) begin
+          $display("quench: %s in %s is not a parameter", name, path);
+          status = 1;
+        end else if (seen[index]) begin
+          $display("quench: %s is given twice in %s", name, path);
+          status = 1;
+        end else begin
+          seen[index] = 1'b1;
+        end
       end
     end
     $fclose(file);
+    for (int i = 0; i < PARAMETERS && status == 0; i++)
+      if (!seen[i]) begin
+        $display("quench: %s holds no value for %s", path, parameter_name(i));
+        status = 1;
+      end
     if (status == 0 && codes_seen != 32) begin
       $display("quench: %s holds %0d codes, not 32", path, codes_seen);
       status = 1;
     end
     reset_state();
+  endtask
+
+  // Count threshold: the OUTA peak of one avalanche whose pad step is the transistors' count
+  // threshold, fired 1 us after the call at the present code
+  task automatic set_threshold(input real pad_step_v);
+    real excess_nominal, highest;
+    excess_nominal = excess_v;
+    threshold_v    = 10.0;
+    excess_v       = pad_rest_v + pad_step_v + hold_drop_v;
+    #1000;
+    highest = outa;
+    arrival = 1'b1;
+    repeat (2000) begin
+      #(step_ns);
+      if (outa > highest) highest = outa;
+    end
+    threshold_v = highest - vcm_v;
+    excess_v    = excess_nominal;
   endtask
 
   // First-order lag over one step for an input that moves linearly from previous to present.
@@ -200,8 +265,8 @@ module quench (
     // Hysteresis lowers the falling trip only.
     if (az) stored_v = outa;
     if (cal) begin
-      trip_rise = stored_v;
-      trip_fall = stored_v;
+      trip_rise = stored_v + decision_offset_v + decision_noise_v;
+      trip_fall = trip_rise;
     end else begin
       trip_rise = vcm_v + threshold_v;
       trip_fall = trip_rise - (hyst ? hysteresis_v : 0.0);

@@ -39,15 +39,6 @@ module quench_tb;
     #(microseconds * 1000.0);
   endtask
 
-  task automatic peak_after_shot(output real highest);
-    highest = outa;
-    fire();
-    repeat (2000) begin
-      #0.5;
-      if (outa > highest) highest = outa;
-    end
-  endtask
-
   task automatic count(input real rate_mcps);
     real mean_ns, gap_ns;
     settle(20.0);
@@ -66,53 +57,59 @@ module quench_tb;
 
   initial begin
     int  file;
-    real highest, excess_nominal, start;
+    real start, tau_r_ns;
+    real sweep_rates[7];
 
     if (!$value$plusargs("parameters=%s", parameters)
-        || !$value$plusargs("waveform=%s", waveform)
         || !$value$plusargs("code=%d", trim_code)
         || !$value$plusargs("threshold_pad=%f", threshold_pad_v)) begin
-      $display("quench_tb: needs +parameters= +waveform= +code= +threshold_pad=");
+      $display("quench_tb: needs +parameters= +code= +threshold_pad=");
       $fatal(1);
     end
     void'($value$plusargs("arrivals=%d", arrivals));
     void'($value$plusargs("seed=%d", seed));
-    code = trim_code;
+    code        = trim_code;
+    sweep_rates = '{0.1, 0.2, 0.5, 1.0, 2.0, 3.0, 5.0};
 
     dut.load_parameters(parameters, status);
     if (status != 0) $fatal(1);
 
-    // Threshold shot: an avalanche whose pad step is exactly the transistors' count
-    // threshold, and the OUTA peak that it gives becomes the model's threshold.
-    excess_nominal   = dut.excess_v;
-    dut.threshold_v  = 10.0;
-    dut.excess_v     = dut.pad_rest_v + threshold_pad_v + dut.hold_drop_v;
-    settle(1.0);
-    peak_after_shot(highest);
-    dut.threshold_v  = highest - dut.vcm_v;
-    dut.excess_v     = excess_nominal;
+    // A pad pole for RQ CD away from nominal, in place of the file's
+    if ($value$plusargs("tau_r=%f", tau_r_ns)) begin
+      if (tau_r_ns <= 0.0) $fatal(1);
+      dut.tau_r_ns = tau_r_ns;
+      dut.reset_state();
+    end
+
+    dut.set_threshold(threshold_pad_v);
     $display("threshold_outa %g", dut.threshold_v);
     if (dut.threshold_v <= 0.0) $fatal(1);
     settle(10.0);
 
-    // Isolated avalanche, written out for the same decay fit as the transistors
-    file = $fopen(waveform, "w");
-    if (file == 0) $fatal(1);
-    $fdisplay(file, "time v(outa) v(pad) v(out)");
-    start = $realtime;
-    fork
-      begin
-        #100 fire();
-      end
-      repeat (2400) begin
-        $fdisplay(file, "%.6e %.9e %.9e %0d", ($realtime - start) * 1e-9, outa, pad, out);
-        #0.5;
-      end
-    join
-    $fclose(file);
+    // Isolated avalanche, written out for the same fits as the transistors
+    if ($value$plusargs("waveform=%s", waveform)) begin
+      file = $fopen(waveform, "w");
+      if (file == 0) $fatal(1);
+      $fdisplay(file, "time v(outa) v(pad) v(out)");
+      start = $realtime;
+      fork
+        begin
+          #100 fire();
+        end
+        repeat (2400) begin
+          $fdisplay(file, "%.6e %.9e %.9e %0d", ($realtime - start) * 1e-9, outa, pad, out);
+          #0.5;
+        end
+      join
+      $fclose(file);
+    end
 
-    count(1.0);
-    count(2.0);
+    if ($test$plusargs("sweep")) begin
+      foreach (sweep_rates[i]) count(sweep_rates[i]);
+    end else if (!$test$plusargs("no_counts")) begin
+      count(1.0);
+      count(2.0);
+    end
     $finish;
   end
 

@@ -210,19 +210,36 @@ def test_calibration_results_need_every_case():
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
-def run_model(tmp_path, zero_over_pad_pole, arrivals=20):
-    """Pad edge and amplifier made fast, so OUTA after an avalanche is the network alone."""
-    lines = ["tau_rise_ns 0.01", "tau_r_ns 1000", "tau_amp_ns 0.01", "slew_v_per_ns 100",
-             "clip_high_v 5", "clip_low_v -5", "pad_rest_v 0", "hysteresis_v 0.003",
-             "delay_ns 2"]
-    lines += [f"code {code} 25 {1000 * zero_over_pad_pole} 0.0015" for code in range(32)]
-    parameters = tmp_path / "parameters.txt"
-    parameters.write_text("\n".join(lines) + "\n")
+PARAMETERS = {"excess_v": 2, "hold_drop_v": 0.1, "pad_rest_v": 0, "tau_rise_ns": 12,
+              "tau_r_ns": 1000, "vcm_v": 0.15, "gain": 2, "tau_amp_ns": 1.7,
+              "slew_v_per_ns": 0.3, "clip_high_v": 1.18, "clip_low_v": 0.02,
+              "hysteresis_v": 0.003, "delay_ns": 3, "offset_sigma_v": 0, "noise_sigma_v": 0}
+
+
+def write_parameters(path, table, **changes):
+    """A whole parameter file, with some values changed, and a name set to None left out."""
+    values = dict(PARAMETERS, **changes)
+    lines = [f"{name} {value}" for name, value in values.items() if value is not None]
+    lines += [f"code {code} {pole} {zero} {ratio}" for code, (pole, zero, ratio) in enumerate(table)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def build_model(tmp_path):
     image = tmp_path / "model.vvp"
     sources = [os.path.join(ROOT, "model", name) for name in ("quench.sv", "quench_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
+    return image
+
+
+def run_model(tmp_path, zero_over_pad_pole, arrivals=20):
+    """Pad edge and amplifier made fast, so OUTA after an avalanche is the network alone."""
+    parameters = write_parameters(
+        tmp_path / "parameters.txt", [(25, 1000 * zero_over_pad_pole, 0.0015)] * 32,
+        tau_rise_ns=0.01, tau_amp_ns=0.01, slew_v_per_ns=100, clip_high_v=5, clip_low_v=-5,
+        delay_ns=2)
     waveform = tmp_path / "outa.dat"
-    result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
+    result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
                              f"+waveform={waveform}", "+code=16", "+threshold_pad=0.1",
                              f"+arrivals={arrivals}"], capture_output=True, text=True, check=True)
     return result.stdout, waves.read_table(waveform)
@@ -252,19 +269,16 @@ def test_model_slow_zero_leaves_a_tail_below_the_baseline(tmp_path):
 
 def run_calibration(tmp_path, tau_r_low, tau_r_high, phases=2):
     # array from 0.6 to 1.6 us against a 1 us pad pole, with a tt-like amplifier
-    lines = ["tau_rise_ns 12", "tau_amp_ns 1.7", "slew_v_per_ns 0.3", "clip_high_v 1.18",
-             "clip_low_v 0.02", "pad_rest_v 0.0094", "hysteresis_v 0.003", "delay_ns 3"]
-    lines += [f"code {code} {25 + 0.1 * code} {600 + 1000 * code / 31} 0.00146"
-              for code in range(32)]
-    parameters = tmp_path / "parameters.txt"
-    parameters.write_text("\n".join(lines) + "\n")
+    table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
+    parameters = write_parameters(tmp_path / "parameters.txt", table, pad_rest_v=0.0094)
     image = tmp_path / "calibration.vvp"
     sources = [os.path.join(ROOT, "rtl", "pzcal.sv")]
     sources += [os.path.join(ROOT, "model", name) for name in ("quench.sv", "calibration_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
                              f"+tau_r_low={tau_r_low}", f"+tau_r_high={tau_r_high}",
-                             f"+phases={phases}"], capture_output=True, text=True, check=True)
+                             f"+phases={phases}", "+threshold_pad=0.1"], capture_output=True,
+                            text=True, check=True)
     return model_fit.calibration_results(result.stdout, 2 * phases)
 
 
@@ -298,3 +312,143 @@ def test_bench_refuses_an_unknown_argument(monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     assert model_bench.main(["model_bench.py", "--counting"]) != 0
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+@pytest.mark.parametrize("changes", [{"gian": 5.0}, {"gain": None}, {"noise_sigma_v": None}])
+def test_model_refuses_an_unknown_or_missing_parameter(tmp_path, changes):
+    table = [(25, 1000, 0.0015)] * 32
+    parameters = write_parameters(tmp_path / "parameters.txt", table, **changes)
+    result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
+                             "+code=16", "+threshold_pad=0.1", "+no_counts"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "count" not in result.stdout.split()
+    assert "threshold_outa" not in result.stdout
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_refuses_a_repeated_parameter(tmp_path):
+    parameters = write_parameters(tmp_path / "parameters.txt", [(25, 1000, 0.0015)] * 32)
+    parameters.write_text(parameters.read_text() + "gain 3\n")
+    result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
+                             "+code=16", "+threshold_pad=0.1", "+no_counts"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "given twice" in result.stdout
+    assert "threshold_outa" not in result.stdout
+
+
+# decision draws, residues and the yield run
+
+def test_printed_figures_need_each_name_once():
+    text = "noise_mv_est = 3.1e-01\noffset_mv = -2.7e-02\nother = 1\n"
+    found = model_fit.printed_figures(text, ["offset_mv", "noise_mv_est"])
+    assert found == {"offset_mv": pytest.approx(-0.027), "noise_mv_est": pytest.approx(0.31)}
+    with pytest.raises(model_fit.FitError, match="offset_mv"):
+        model_fit.printed_figures("noise_mv_est = 0.3\n", ["offset_mv", "noise_mv_est"])
+    with pytest.raises(model_fit.FitError, match="twice"):
+        model_fit.printed_figures(text + "offset_mv = 1\n", ["offset_mv"])
+    with pytest.raises(model_fit.FitError):
+        model_fit.printed_figures("offset_mv = nan\n", ["offset_mv"])
+
+
+def test_rms_counts_the_mean_and_the_sign():
+    assert model_fit.rms([0.3, -0.3, 0.3, -0.3]) == pytest.approx(0.3)
+    assert model_fit.rms([0.1, 0.1]) == pytest.approx(0.1)
+    with pytest.raises(model_fit.FitError):
+        model_fit.rms([])
+
+
+def test_residue_known_answer_and_sign():
+    time, values = decaying_pulse(200e-9, height=0.1)
+    expected = 0.1 * math.exp(-(400e-9 - 2e-9) / 200e-9)
+    assert model_fit.residue(time, values, START, 400e-9) == pytest.approx(expected, rel=1e-3)
+    below = [0.3 - value for value in values]
+    assert model_fit.residue(time, below, START, 400e-9) == pytest.approx(-expected, rel=1e-3)
+    with pytest.raises(model_fit.FitError, match="no sample"):
+        model_fit.residue(time, values, START, 2e-6)
+
+
+def test_residue_error_is_against_the_transistors_in_both_orders():
+    assert model_fit.residue_error_pct(2.2e-3, 2.0e-3) == pytest.approx(10)
+    assert model_fit.residue_error_pct(2.0e-3, 2.2e-3) == pytest.approx(100 * 0.2 / 2.2)
+    assert model_fit.residue_error_pct(-1.8e-3, -2.0e-3) == pytest.approx(10)
+    with pytest.raises(model_fit.FitError):
+        model_fit.residue_error_pct(1e-3, 0.0)
+
+
+YIELD_TEXT = """found 0.7 4 -0.46 18.2
+found 1.0 9 -1.29 18.2
+found 1.3 13 -1.74 18.2
+yield 0.7 10 10 12.0
+yield 1.0 10 9 38.4
+yield 1.3 10 10 16.6
+trials = 30
+yield_pct = 96.6667
+zero_error_worst_pct = 38.4
+cal_time_worst_us = 19.0
+failures = 1
+"""
+
+
+def test_yield_results_read_every_rqcd():
+    results = model_fit.yield_results(YIELD_TEXT, 10)
+    assert results["found"] == {0.7: 4, 1.0: 9, 1.3: 13}
+    assert results["shares"][1.0] == pytest.approx(90)
+    assert results["summary"]["yield_pct"] == pytest.approx(96.6667)
+    with pytest.raises(model_fit.FitError, match="trial"):
+        model_fit.yield_results(YIELD_TEXT, 20)
+    with pytest.raises(model_fit.FitError, match="0.7, 1.0 and 1.3"):
+        model_fit.yield_results(YIELD_TEXT.replace("found 1.3 13", "found 1.2 13"), 10)
+    with pytest.raises(model_fit.FitError, match="yield_pct"):
+        model_fit.yield_results(YIELD_TEXT.replace("yield_pct", "yield_share"), 10)
+
+
+def test_mismatch_header_takes_the_mismatch_sections(tmp_path):
+    import model_bench
+    folder = "/kit/models"
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in
+             (("MOSlv", "mos_ss"), ("MOShv", "mos_ss"), ("RES", "res_wcs"), ("CAP", "cap_wcs"),
+              ("HBT", "hbt_wcs"), ("DIO", "dio_ss"))]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(lines + [".option seed=1 method=gear", ".temp -20"]) + "\n")
+    text = model_bench.mismatch_header(header, tmp_path, 3).read_text()
+    assert f".lib {folder}/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert f".lib {folder}/cornerRES.lib res_wcs_mismatch" in text
+    assert f".lib {folder}/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=3 method=gear" in text
+    header.write_text("\n".join(lines[1:] + [".option seed=1"]) + "\n")
+    with pytest.raises(model_bench.BenchError, match="4 of the 5"):
+        model_bench.mismatch_header(header, tmp_path, 3)
+
+
+def run_yield(tmp_path, noise_sigma_v, trials=2):
+    table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
+    parameters = write_parameters(tmp_path / "parameters.txt", table, pad_rest_v=0.0094,
+                                  noise_sigma_v=noise_sigma_v, offset_sigma_v=0.0)
+    image = tmp_path / "yield.vvp"
+    sources = [os.path.join(ROOT, "rtl", "pzcal.sv")]
+    sources += [os.path.join(ROOT, "model", name) for name in ("quench.sv", "yield_tb.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
+    result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
+                             "+threshold_pad=0.1", "+tau_r_low=700", "+tau_r_nominal=1000",
+                             "+tau_r_high=1300", f"+trials={trials}"], capture_output=True,
+                            text=True, check=True)
+    return model_fit.yield_results(result.stdout, trials)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_yield_without_noise_finds_the_pad_pole(tmp_path):
+    results = run_yield(tmp_path, 0.0)
+    assert results["summary"]["yield_pct"] == 100
+    # zeros 600 + 1000 code / 31 ns nearest 700, 1000 and 1300 ns
+    assert results["found"] == {0.7: 3, 1.0: 12, 1.3: 21}
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_yield_falls_with_a_large_decision_noise(tmp_path):
+    # 20 mV sigma swamps a residue of a few mV, so the decisions are coin tosses.
+    results = run_yield(tmp_path, 0.02, trials=4)
+    assert results["summary"]["yield_pct"] < 75
+    assert results["summary"]["zero_error_worst_pct"] > 35

@@ -211,3 +211,75 @@ def error_pct(model, reference):
     if reference <= 0 or model <= 0:
         raise FitError("time constants must be positive")
     return 100 * abs(model - reference) / reference
+
+
+def printed_figures(text, names):
+    """Figures printed as "name = value", each required exactly once."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=" and fields[0] in names:
+            if fields[0] in found:
+                raise FitError(f"{fields[0]} printed twice")
+            found[fields[0]] = _numbers(fields[2:], 1, line)[0]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FitError(f"no figure for {', '.join(missing)}")
+    return found
+
+
+def rms(values):
+    if not values:
+        raise FitError("no values for an rms")
+    return math.sqrt(sum(value * value for value in values) / len(values))
+
+
+def residue(time, values, start, after):
+    """The value after the given time from start, over the mean before start."""
+    if len(time) != len(values):
+        raise FitError("time and values differ in length")
+    rest = baseline(time, values, start)
+    moment = start + after
+    for index in range(1, len(time)):
+        if time[index - 1] <= moment <= time[index]:
+            span = time[index] - time[index - 1]
+            share = (moment - time[index - 1]) / span if span > 0 else 0.0
+            level = values[index - 1] + share * (values[index] - values[index - 1])
+            return level - rest
+    raise FitError(f"no sample {after * 1e9:g} ns after the start")
+
+
+def residue_error_pct(model, reference):
+    if reference == 0:
+        raise FitError("the transistor residue is zero, so no relative error")
+    return 100 * abs(model - reference) / abs(reference)
+
+
+def yield_results(text, trials):
+    """The yield testbench's summary, its codes found without noise and its trials per RQ CD."""
+    summary = {}
+    found = {}
+    shares = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            summary[fields[0]] = _numbers(fields[2:], 1, line)[0]
+        elif fields[:1] == ["found"]:
+            rqcd, code, error, time = _numbers(fields[1:], 4, line)
+            if code != int(code) or not 0 <= code < CODES:
+                raise FitError(f"bad code in: {line.strip()}")
+            found[rqcd] = int(code)
+        elif fields[:1] == ["yield"]:
+            rqcd, count, passed, worst = _numbers(fields[1:], 4, line)
+            if count != trials or not 0 <= passed <= count:
+                raise FitError(f"bad trial count in: {line.strip()}")
+            shares[rqcd] = 100 * passed / count
+    names = ["trials", "yield_pct", "zero_error_worst_pct", "cal_time_worst_us", "failures"]
+    missing = [name for name in names if name not in summary]
+    if missing:
+        raise FitError(f"the yield testbench printed no {', '.join(missing)}")
+    if set(found) != {0.7, 1.0, 1.3} or set(shares) != {0.7, 1.0, 1.3}:
+        raise FitError("the yield testbench did not cover RQ CD 0.7, 1.0 and 1.3")
+    if summary["trials"] != 3 * trials:
+        raise FitError(f"the yield testbench ran {summary['trials']:g} trials, not {3 * trials}")
+    return {"summary": summary, "found": found, "shares": shares}
