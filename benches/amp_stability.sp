@@ -1,11 +1,12 @@
 amp_stability: drawn amplifier loop loaded by the comparator, loop gain by Tian's probe
+.include ../bench/sources.spice
 .include ../ip/bias.spice
 .include ../ip/comp.spice
 
 vdd vdd 0 {vdd}
 vcm vcmsource 0 0.15
 rcm vcmsource vcm 50
-vth_source vth_source 0 0.1631
+vth_source vth_source 0 {vth_level}
 rth vth_source vth 1k
 
 * bench bias current

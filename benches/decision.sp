@@ -1,4 +1,5 @@
 decision: residual offset of the comparator after auto-zero, referred to OUTA, on the logic's timing
+.include ../bench/sources.spice
 .include ../ip/amp.spice
 .include ../bench/spad.spice
 
@@ -30,7 +31,7 @@ xpzc pad x vcm low low low high low vdd 0 pzc
 xamp x inp vcm iba vdd 0 amp
 
 * threshold, 13.1 mV above the baseline through 1 kOhm
-vvth vth_src 0 0.1631
+vvth vth_src 0 {vth_level}
 rvth vth_src vth 1k
 
 * logic inputs through kit buffers
