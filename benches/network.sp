@@ -52,6 +52,11 @@ iamp_div ib_div 0 10u
 
 .control
 ac dec 50 1 1g
+* |X/PAD| for the datasheet's curves
+set wr_singlescale
+set wr_vecnames
+let transfer = vm(x_div) / 1m
+wrdata network.dat transfer
 let pole_db = vdb(x_pole)
 let zero_db = db(vhold#branch)
 let pad_db = vdb(pad_spad)
