@@ -83,7 +83,7 @@ def draw(found, spread, source, png, out):
         low, high = spread[corner]
         for bound in (low, high):
             axes.plot([position - 0.2, position + 0.2], [bound, bound], color="tab:green", linewidth=1.2,
-                      label="mean and 3 sigma" if position == 0 and bound == low else None)
+                      label="mean plus and minus 3 sigma" if position == 0 and bound == low else None)
         axes.text(position + 0.24, statistics.fmean(values), f"{low:.1f} to {high:.1f}", fontsize=8, va="center")
     axes.axhline(LOW, color="red", linewidth=0.8, linestyle="--", label=f"limits {LOW:g} and {HIGH:g} mV")
     axes.axhline(HIGH, color="red", linewidth=0.8, linestyle="--")

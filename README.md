@@ -8,6 +8,8 @@ logic trims at start-up by a successive-approximation search, one decision per a
 The circuits are hand-written SPICE on the kit's sg13_lv devices, for 1.08 to 1.32 V and
 -20 to 85 C.
 
+The datasheet, with the pins, operating conditions and typical curves, is `doc/datasheet.md`.
+
 ```
  VA 62 V                                        VCM 0.15 V                   VTH
    |                                               |                          |
