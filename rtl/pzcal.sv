@@ -37,45 +37,50 @@ module pzcal (
   logic       reference_taken;
   logic [1:0] ignore;
 
+  logic       reset_meta, reset_sync;
+
   logic       edge_seen;
   logic       edge_clear;
-  logic       edge_meta, edge_sync;
-  logic       cmp_meta, cmp_sync;
-  logic [1:0] cmp_history;
+  logic       level;
+  logic       level_meta, level_sync;
+  logic [1:0] level_history;
   logic       quiet;
+
+  // Reset synchroniser, asserted at once and released on the second clock edge. The two
+  // cycles are in the 19.4 us worst case from release to done.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {reset_sync, reset_meta} <= 2'b00;
+    else        {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
   // Edge capture
   always_ff @(posedge cmp or posedge edge_clear)
     if (edge_clear) edge_seen <= 1'b0;
     else            edge_seen <= 1'b1;
 
-  // Synchronisers
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      edge_meta   <= 1'b0;
-      edge_sync   <= 1'b0;
-      cmp_meta    <= 1'b0;
-      cmp_sync    <= 1'b0;
-      cmp_history <= 2'b00;
+  // The captured edge and the cmp level go through one synchroniser. With two, a cmp rise
+  // inside the capture flop's clock-to-output time reaches the level a cycle ahead of the
+  // edge, and the edge then looks as if it followed a high sample. The gate in front of the
+  // synchroniser is safe because one mis-sampled glitch cannot make an edge, which needs two
+  // low samples ahead of it.
+  assign level = cmp | edge_seen;
+
+  always_ff @(posedge clk or negedge reset_sync)
+    if (!reset_sync) begin
+      level_meta    <= 1'b0;
+      level_sync    <= 1'b0;
+      level_history <= 2'b00;
     end else begin
-      edge_meta   <= edge_seen;
-      edge_sync   <= edge_meta;
-      cmp_meta    <= cmp;
-      cmp_sync    <= cmp_meta;
-      cmp_history <= {cmp_history[0], cmp_sync};
+      level_meta    <= level;
+      level_sync    <= level_meta;
+      level_history <= {level_history[0], level_sync};
     end
 
-  // An edge seen at edge_sync happened between the samples now in cmp_history[0] and
-  // cmp_sync, so these two history bits are the last two cmp samples before the edge.
-  assign quiet = (cmp_history == 2'b00);
+  // An edge is a high level_sync after two low samples.
+  assign quiet = (level_history == 2'b00);
 
   // Sequencer
-  //
-  // rst_n goes straight to the flops without a synchroniser, because two more cycles
-  // would push the worst case from reset release to done past 19.2 us. The bench must
-  // therefore release rst_n away from the rising clock edge.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_sync)
+    if (!reset_sync) begin
       state           <= START;
       timer           <= 6'd0;
       trial           <= 5'b10000;
@@ -110,15 +115,17 @@ module pzcal (
         end
 
         // Keep the capture flop cleared for one more cycle while cmp leaves the auto-zero
-        // state, so a glitch there is never taken for an avalanche.
+        // state, so a glitch there is never taken for an avalanche. While the flop is
+        // cleared the level is cmp alone, so the samples from that time are history only.
         RECOVER: begin
           edge_clear <= 1'b0;
+          ignore     <= 2'd2;
           timer      <= timer + 6'd1;
           state      <= WAIT;
         end
 
         WAIT: begin
-          if (edge_sync && ignore == 2'd0 && quiet) begin
+          if (level_sync && ignore == 2'd0 && quiet) begin
             edge_clear      <= 1'b1;
             timer           <= 6'd1;
             reference_taken <= 1'b1;
@@ -132,10 +139,10 @@ module pzcal (
           end else begin
             timer <= timer + 6'd1;
 
-            // A capture that follows a high cmp sample is dropped. The synchroniser
-            // still shows it for two cycles after the clear.
-            edge_clear <= edge_sync && ignore == 2'd0;
-            if (edge_sync && ignore == 2'd0) ignore <= 2'd2;
+            // A capture that follows a high sample is dropped. The synchroniser still
+            // shows it for two cycles after the clear.
+            edge_clear <= level_sync && ignore == 2'd0;
+            if (level_sync && ignore == 2'd0) ignore <= 2'd2;
           end
         end
 
@@ -145,10 +152,11 @@ module pzcal (
           timer <= timer + 6'd1;
 
           // Decision on the cmp sample taken 400 to 500 ns after the avalanche, which
-          // reaches cmp_sync two cycles after it was taken.
+          // reaches level_sync two cycles after it was taken. The capture flop is
+          // cleared here, so the level is cmp alone.
           if (cal && timer == SAMPLE_CYCLE) begin
             cal   <= 1'b0;
-            code  <= (cmp_sync ? code : code & ~trial) | (trial >> 1);
+            code  <= (level_sync ? code : code & ~trial) | (trial >> 1);
             trial <= trial >> 1;
             if (trial[0]) begin
               hyst  <= 1'b1;
