@@ -16,6 +16,7 @@ module calibration_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       photon = 1'b0;
+  logic       out;
   logic       cmp;
   logic [4:0] code;
   logic       az, cal, hyst, done;
@@ -27,13 +28,21 @@ module calibration_tb;
       .az    (az),
       .cal   (cal),
       .hyst  (hyst),
-      .out   (cmp),
+      .out   (out),
       .pad   (pad),
       .x     (x),
       .outa  (outa)
   );
 
   pzcal logic_under_test (.*);
+
+  // While cal is high the logic sees OUT only 400 to 500 ns after the comparator edge that
+  // started the decision, and its inverse at any other time. A logic that samples at the
+  // wrong time then ends at a wrong code.
+  logic    window = 1'b0;
+  realtime decision_edge;
+
+  assign cmp = (cal && !window) ? !out : out;
 
   // Rising edges at 50 ns + k * 100 ns
   always #(CLOCK_PERIOD / 2) clk = ~clk;
@@ -66,9 +75,31 @@ module calibration_tb;
     if (failures <= 30) $display("%s: %s", case_name, message);
   endtask
 
-  always @(posedge cmp) last_edge = $realtime;
+  always @(posedge out) last_edge = $realtime;
 
   always @(posedge cal) if (checking) edge_at_cal = last_edge;
+
+  always @(posedge cal) begin
+    decision_edge = last_edge;
+    if (decision_edge >= 0.0) begin
+      if ($realtime < decision_edge + SAMPLE_EARLIEST)
+        #(decision_edge + SAMPLE_EARLIEST - $realtime);
+      if ($realtime < decision_edge + SAMPLE_LATEST) begin
+        window = 1'b1;
+        #(decision_edge + SAMPLE_LATEST - $realtime);
+        window = 1'b0;
+      end
+    end
+  end
+
+  // Outputs on every clock once reset has been asserted. Icarus misreads $isunknown of a
+  // concatenation, so they go through a vector.
+  logic [8:0] outputs;
+  int         unknown_clocks;
+
+  assign outputs = {done, hyst, cal, az, code};
+
+  always @(negedge clk) if (cases > 0 && $isunknown(outputs)) unknown_clocks++;
 
   // The decision at the clock edge where cal falls uses the cmp sample taken two clock
   // edges earlier, because it comes through the two-flop synchroniser.
@@ -92,6 +123,7 @@ module calibration_tb;
     logic [4:0] final_code;
 
     case_name = $sformatf("rqcd %.1f phase %0d", rqcd, phase);
+    unknown_clocks = 0;
     cases++;
 
     // Reset held while the train brings the pad to its steady tail
@@ -122,6 +154,8 @@ module calibration_tb;
     done_time  = $realtime - release_time;
     final_code = code;
     checking   = 1'b0;
+
+    if (unknown_clocks != 0) fail($sformatf("unknown outputs on %0d clocks", unknown_clocks));
 
     if (done !== 1'b1) begin
       fail($sformatf("done never rose, code %0d", code));
