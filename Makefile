@@ -47,7 +47,6 @@ setup:
 # datasheet curves: network, frontend and model at tt, then the threshold spread and the
 # delay split from the sign-off run. Note that `make tt` runs into the sign-off run's folder
 # and empties it, so the curves are drawn after `make signoff` and before any `make tt`.
-# The frontend bench's table holds no code bits yet, so its plot leaves the trim code out.
 SIGNOFF_OUT := build/signoff/quench
 DATASHEET   := build/datasheet
 SIM_FLAGS   ?=
@@ -59,7 +58,7 @@ datasheet: setup tools cosim layout
 	$(SIGNOFF) sim signoff/quench.toml frontend --corner tt $(SIM_FLAGS) --out $(DATASHEET)/frontend
 	python3 tools/plot_network.py $(DATASHEET)/network doc/network_tt.png
 	python3 tools/plot_counting.py doc/counting_tt.png $(DATASHEET)/model/spec/model/tt
-	python3 tools/plot_frontend.py $(DATASHEET)/frontend/spec/frontend/tt/frontend.dat doc/frontend_tt.png --without-code
+	python3 tools/plot_frontend.py $(DATASHEET)/frontend/spec/frontend/tt/frontend.dat doc/frontend_tt.png
 	python3 tools/plot_threshold.py $(SIGNOFF_OUT) doc/threshold.png --signoff
 	python3 tools/plot_delay.py doc/delay.png $(SIGNOFF_OUT) --signoff
 

@@ -50,7 +50,7 @@ save trigger out done t0 t1 xcore.outa vth pad code0 code1 code2 code3 code4 az 
 tran 0.2n 45u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(trigger) v(out) v(done) v(t0) v(t1) v(xcore.outa) v(vth)
+wrdata frontend.dat v(trigger) v(out) v(done) v(t0) v(t1) v(xcore.outa) v(vth) v(code0) v(code1) v(code2) v(code3) v(code4)
 let last = length(time) - 1
 let final_code = (v(code4)[last] gt 0.6) * 16 + (v(code3)[last] gt 0.6) * 8 + (v(code2)[last] gt 0.6) * 4 + (v(code1)[last] gt 0.6) * 2 + (v(code0)[last] gt 0.6)
 echo "final_code = $&final_code"

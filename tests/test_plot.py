@@ -146,8 +146,6 @@ def test_frontend_table_without_code_bits_fails(tmp_path):
     with pytest.raises(SystemExit) as stop:
         plot_frontend.main(["plot_frontend.py", str(folder / "frontend.dat"), str(tmp_path / "frontend.png")])
     assert stop.value.code != 0
-    plot_frontend.main(["plot_frontend.py", str(folder / "frontend.dat"), str(tmp_path / "frontend.png"), "--without-code"])
-    assert (tmp_path / "frontend.png").stat().st_size > 0
 
 
 def test_frontend_table_with_code_bits_draws(tmp_path):

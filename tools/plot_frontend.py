@@ -26,15 +26,14 @@ def has_code(table):
     return all(name in table for name in CODE_BITS)
 
 
-def draw(table, table_path, png, title, code=None):
+def draw(table, table_path, png, title, code):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     time = [moment * 1e6 for moment in waves.column(table, "time")]
-    rows = 4 if code is not None else 3
-    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(8, 1.9 * rows))
+    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(8, 7.6))
     trigger, amplifier, logic = axes[0], axes[1], axes[-1]
     trigger.plot(time, waves.column(table, "v(trigger)"), linewidth=0.8)
     trigger.set_ylabel("trigger (V)")
@@ -42,10 +41,9 @@ def draw(table, table_path, png, title, code=None):
     amplifier.plot(time, [1000 * (value - VCM) for value in waves.column(table, "v(vth)")], linewidth=0.8, label="VTH")
     amplifier.set_ylabel("above VCM (mV)")
     amplifier.legend(loc="upper right", fontsize=8)
-    if code is not None:
-        axes[2].step(time, code, where="post", linewidth=0.9)
-        axes[2].set_ylabel("trim code")
-        axes[2].set_ylim(-1, 32)
+    axes[2].step(time, code, where="post", linewidth=0.9)
+    axes[2].set_ylabel("trim code")
+    axes[2].set_ylim(-1, 32)
     logic.plot(time, waves.column(table, "v(out)"), linewidth=0.6, label="OUT")
     logic.plot(time, waves.column(table, "v(done)"), linewidth=0.8, label="done")
     logic.set_ylabel("logic (V)")
@@ -61,15 +59,11 @@ def main(arguments):
     parser.add_argument("table")
     parser.add_argument("png")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the run, for the code bits")
-    parser.add_argument("--without-code", action="store_true",
-                        help="draw no trim code, for a table that holds no code bits")
     options = parser.parse_args(arguments[1:])
     try:
         table = waves.read_table(options.table)
         source = plot_runs.netlist_of(Path(options.table).parent)
-        if options.without_code:
-            code = None
-        elif has_code(table):
+        if has_code(table):
             code = trim_code(table, options.vdd)
         else:
             raise waves.WaveError(f"{options.table} holds no code bits ({', '.join(CODE_BITS)})")
