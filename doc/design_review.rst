@@ -60,7 +60,8 @@ that the design carries and the bench or row that covers it in ``signoff/quench.
    * - R6
      - Calibration time ignored synchroniser latency and lost avalanches, about 22 us.
      - moderate
-     - Asynchronous edge capture with CAL=0 detection. Worst case 19.2 us.
+     - Asynchronous edge capture with CAL=0 detection. Worst case 19.2 us, and 19.4 us
+       once reset gained its synchroniser (D6).
      - ``calibration_time`` and ``calibration_time_reset_phase`` rows; the sequence bench
        reports the worst time over its reset phases
    * - R7
@@ -197,3 +198,82 @@ that cut, nominal devices.
      - minor
      - Comments and failure notes corrected.
      - reading ``ip/pzc.spice``, ``ip/comp.spice`` and ``doc/failures.md``
+
+Findings D6 to D8 came from a reading of the logic, its benches and the model on commit
+028f5a0. Each came with a bench case that failed before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D6
+     - The edge flag and the quiet history came from separate synchronisers. A CMP rise
+       inside the capture flop's clock-to-output time reached the history a cycle before the
+       captured edge, so the edge seemed to follow a high sample and the avalanche was
+       dropped, 3 us each. With every avalanche on the rising clock edge the old logic never
+       finished calibrating (39 failed checks in six new cases of the sequence bench).
+       ``rst_n`` had no synchroniser.
+     - serious
+     - The capture flag and CMP are ORed ahead of one synchroniser, and an edge is a high
+       sample after two low ones. Reset asserts at once and releases on the second clock
+       edge, which moves the designed worst case from 19.2 to 19.4 us.
+     - ``logic_sequence`` row (six cases with the avalanche on the clock edge, worst time
+       19.29 us over 422 cases); ``logic_bench`` row (19.17 us worst over 60 reset phases)
+   * - D7
+     - Deleting ``edge_clear <= 1'b1`` on the watchdog path passed all three logic benches.
+       ``calibration_tb`` ignored unknown outputs and assumed the sample time, so a logic
+       that sampled one stage earlier (500 to 600 ns) still passed.
+     - moderate
+     - The sequence bench has three cases with one CMP pulse in or just after a watchdog
+       auto-zero and an avalanche 150 ns after it. Both benches check for unknown outputs on
+       every clock after reset. In ``calibration_tb`` the comparator answers wrongly outside
+       400 to 500 ns after the edge that started the decision, so the early sample ends at
+       code 31 (60 failed cases).
+     - ``logic_sequence`` and ``logic_bench`` rows; planted fault
+       ``logic_watchdog_edge_clear``
+   * - D8
+     - The model kept its defaults for unknown or missing parameters. A file with
+       ``gian 5.0`` printed a warning and ran on the default gain with exit 0, and the
+       calibration testbench counted edges against a default 15 mV threshold.
+     - moderate
+     - Every parameter is required exactly once, and an unknown, repeated or missing one
+       stops the model with an error. Every testbench sets the threshold from the
+       threshold shot.
+     - ``tests/test_model.py`` (unknown, missing and repeated parameters); every model row
+
+Planted faults
+--------------
+
+Each fault is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the
+project, and the row named must then fail. They are slips that a designer could make.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip and what it breaks
+     - Caught by
+   * - ``logic_watchdog_edge_clear``
+     - The watchdog auto-zero leaves the edge-capture flop armed, so a pulse during that
+       auto-zero is kept and the avalanche after it is lost (the case of D7).
+     - ``logic_sequence`` row, 3 failed checks
+   * - ``comp_hysteresis_source``
+     - The comparator's hysteresis source is sized like the first-stage tail. The
+       hysteresis the model bench extracts grows from about 2 mV to 15 mV (tt) and 27 mV
+       (ff_hot), over the count threshold at OUTA, so OUT stays high once it has risen.
+     - ``counting`` row on the model (tt and ff_hot)
+   * - ``comp_hold_reference``
+     - The hold reference resistor of the auto-zero stage has the digits of its length
+       swapped (171 um for 117 um), which lifts the hold level from 0.32 to 0.46 V and takes
+       the auto-zero stage out of saturation.
+     - ``headroom`` row (ss_cold and ff_hot)
+   * - ``layout_x_switch_via``
+     - The X switch of every bit in ``pzc`` loses its Via1 to the X bus.
+     - LVS in ``signoff/pzc.toml``
+

@@ -158,3 +158,9 @@ From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided 
 **Capture flop released after the next avalanche.** The first plan held the capture flop clear until the comparator had been low for two cycles, which on paper released it 0.1 to 0.2 us after the next avalanche, so that edge was lost. Fixed before simulation: the flop is freed one cycle after AZ falls, and the two comparator samples before each edge are tested instead.
 
 **`let x = (a > b)` in an ngspice control block wrote a file.** ngspice reads `>` there as an output redirect. Comparisons in control blocks use `gt`.
+
+**Avalanches on the clock edge were dropped.** The captured edge and the comparator level went through separate synchronisers. When CMP rose inside the capture flop's clock-to-output time, its level reached the history a cycle before the edge reached its own synchroniser, so the edge seemed to follow a high sample and was dropped. With every avalanche on the rising clock edge, calibration never finished. Fixed: both go through one synchroniser (D6 in `doc/design_review.rst`).
+
+**A stale capture survived the watchdog auto-zero.** Without the clear on the watchdog path the flop kept a pulse from that auto-zero, and the avalanche after it was lost. No logic bench noticed it. The sequence bench now has that case, and the slip is kept as a planted fault.
+
+**Icarus 13 returns 1 for `$isunknown` of any concatenation.** The benches test the outputs gathered in a vector instead.

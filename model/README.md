@@ -49,7 +49,7 @@ The compensating code is the one whose `tau_z` lies nearest `tau_r`. The count t
 | reset release to `done` | 20 us |
 | cmp sample after the comparator edge | 400 to 500 ns |
 
-The decision at the clock edge where `cal` falls uses the `cmp` sample taken two clock edges earlier, because of the two-flop synchroniser, and the bench checks that sample time.
+The decision at the clock edge where `cal` falls uses the `cmp` sample taken two clock edges earlier, because of the two-flop synchroniser, and the bench checks that sample time. While `cal` is high, the `cmp` that pzcal sees is the model's OUT only from 400 to 500 ns after the edge that started the decision, and its inverse otherwise, so a logic that samples at another time ends at a wrong code. The bench also fails on an unknown output on any clock after reset.
 
 The compensated recovery time constant is the decay of OUTA from 80 % to 20 % of its peak after an isolated avalanche at the compensating code, fitted on a log scale. The residue is OUTA 400 ns after the trigger, over its level before, at 8 codes either side of the compensating code (`core_residue.sp` for the transistors). We fit and measure the transistor OUTA and the model OUTA with the same code (`tools/model_fit.py`).
 
