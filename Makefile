@@ -44,21 +44,16 @@ setup:
 	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest
 	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
 
-# datasheet curves: network, frontend and model at tt, then the threshold spread and the
-# delay split from the sign-off run. Note that `make tt` runs into the sign-off run's folder
-# and empties it, so the curves are drawn after `make signoff` and before any `make tt`.
+# datasheet curves, all drawn from the sign-off run. Note that `make tt` runs into the
+# sign-off run's folder and empties it, so the curves are drawn after `make signoff` and
+# before any `make tt`.
 SIGNOFF_OUT := build/signoff/quench
-DATASHEET   := build/datasheet
-SIM_FLAGS   ?=
 
-datasheet: setup tools cosim layout
+datasheet: setup
 	@test -f $(SIGNOFF_OUT)/report.json || { echo "datasheet: no sign-off report at $(SIGNOFF_OUT)/report.json; run make signoff first" >&2; exit 1; }
-	$(SIGNOFF) sim signoff/quench.toml network --corner tt $(SIM_FLAGS) --out $(DATASHEET)/network
-	$(SIGNOFF) sim signoff/quench.toml model --corner tt $(SIM_FLAGS) --out $(DATASHEET)/model
-	$(SIGNOFF) sim signoff/quench.toml frontend --corner tt $(SIM_FLAGS) --out $(DATASHEET)/frontend
-	python3 tools/plot_network.py $(DATASHEET)/network doc/network_tt.png
-	python3 tools/plot_counting.py doc/counting_tt.png $(DATASHEET)/model/spec/model/tt
-	python3 tools/plot_frontend.py $(DATASHEET)/frontend/spec/frontend/tt/frontend.dat doc/frontend_tt.png
+	python3 tools/plot_network.py $(SIGNOFF_OUT) doc/network_tt.png
+	python3 tools/plot_counting.py doc/counting.png $(addprefix $(SIGNOFF_OUT)/spec/model/,tt ss_cold ff_hot)
+	python3 tools/plot_frontend.py $(SIGNOFF_OUT)/spec/frontend/tt/frontend.dat doc/frontend_tt.png
 	python3 tools/plot_threshold.py $(SIGNOFF_OUT) doc/threshold.png --signoff
 	python3 tools/plot_delay.py doc/delay.png $(SIGNOFF_OUT) --signoff
 

@@ -41,9 +41,10 @@ impedances (`sources.spice`), and the logic with its clock and reset (`logic.spi
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 53fe141 on 2026-12-23
-(`.ci/run` with an empty HOME, 27.9 min on 8 cores, exit 0), read from the `report.json` of
-`signoff run signoff/quench.toml` there. pzc, amp_ota and amp_feedback are simulated from their
+The figures below come from the clean-clone CI run of commit ee6d7b1 on 2026-12-23
+(`.ci/run` with an empty HOME, 45.9 min on 8 cores of which another run took three for its
+first 12 minutes, exit 0), read from the `report.json` and `spec/values.csv` of `signoff run
+signoff/quench.toml` there. pzc, amp_ota and amp_feedback are simulated from their
 extracted layouts (Magic, capacitance only) in every bench, and the comparator, injector, bias
 and standard cells from their schematics. The worst corner is given, with mismatch where the
 row asks for it. Later commits change only documents.
@@ -65,20 +66,27 @@ row asks for it. Later commits change only documents.
 | Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.63 (ss_cold), 1.47 (ff_hot) | extracted pzc and amp, `network` |
 | Attenuation at code 16 | 10 to 14 | 11.8 | extracted pzc and amp, `network` |
 | Stability, amplifier and auto-zero loops | at least 45 deg | 54.4 deg (ff_hot) | extracted amp, `stability` |
-| Counting at 1 Mcps | at least 75 % | 86.2 % (ss_cold) | model, `model` |
-| Stretch: counting at 2 Mcps | at least 70 % | 72.7 % (ss_cold) | model, `model` |
+| Counting at 1 Mcps, RQ CD 0.7, 1.0 and 1.3 at the codes the logic finds | at least 75 % | 82.0 % (ss_cold) | model, `model` |
+| Stretch: counting at 2 Mcps, the same | at least 70 % | 66.5 % (ss_cold, missed), 80.1 % (tt), 88.0 % (ff_hot) | model, `model` |
 | Model against transistors, compensated recovery | within 15 % | 7.9 % (ff_hot) | model and extracted pzc and amp, `model` |
 | Logic bench around the model, reset test, sequence | 0 | 0, 0, 0 | `logic` |
-| Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.46, 0.28, 9.78, 0.12 ns | `flow` |
+| Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.41, 0.28, 9.76, 0.12 ns | `flow` |
+| Calibration yield, 1000 trials at each RQ CD 0.7, 1.0 and 1.3 (project row) | at least 99.7 % within 35 % by 20 us | 99.97 % (tt), 100 % (ss_cold, ff_hot) | model with the decision bench's offset and noise, `model` |
+| Model against transistors, OUTA residue 400 ns after an avalanche 8 codes off the compensating one (project row) | within 15 % | 1.7 % (ff_hot) | model and extracted pzc and amp, `model` |
 | Comparator headroom, counting, auto-zero and CAL (project row) | at least 50 mV | 56.8 mV (ss_cold), 72.8 mV (ff_hot), 92.4 mV (tt) | extracted pzc and amp, `headroom` |
 | Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.28 to +0.35 mV (ff_hot), met with 3 uV to spare | extracted pzc and amp with mismatch, `decision` |
-| Noise at the decision (project row) | at most 0.3 mV, 3 sigma | 0.83 (ss_cold), 0.94 (tt) and 1.16 mV (ff_hot), an estimate from `.noise`, missed and listed | extracted pzc and amp, `decision` |
+| Noise at the decision (project row) | at most 0.3 mV, 3 sigma | 0.83 (ss_cold), 0.94 (tt) and 1.16 mV (ff_hot), an estimate from `.noise`, missed, listed and recorded as out of reach | extracted pzc and amp, `decision` |
 
 The drawn blocks have their own configurations, which end SIGNOFF PASS: `signoff/pzc.toml` holds
 the fast pole on the extracted network alone (21.8 to 31.5 ns), and `signoff/amp.toml` the phase
 margin of the extracted amplifier loop (54.4 deg at ff_hot, worst; up to 73.0 deg), in the same CI run. Both
 are clean in the kit's KLayout DRC and match in LVS, and `signoff/pzc.toml` plants a layout
-fault, a missing via between the bit switches and X, which LVS catches.
+fault, a missing via between the bit switches and X, which LVS catches. `signoff/quench.toml`
+plants three more, each caught in that CI run: the watchdog auto-zero leaving the edge-capture
+flop armed (`logic_sequence`), the comparator's hysteresis source sized like its tail, which
+the model's counting row catches through the extracted hysteresis (`counting`), and the
+auto-zero stage's hold reference resistor with the digits of its length swapped (`headroom`).
+They are listed in `doc/design_review.rst`.
 
 The comparator's first stage has no cascodes. With them, the pair, cascode and load needed
 more than the 0.61 V between the tail node and VSS at ff_hot, and the stage ran in triode.
@@ -113,9 +121,21 @@ ff_hot, against the 0.35 mV of the plan, most of it from its NMOS loads. Loads o
 the area cut it to 0.68 mV but cost 0.19 ns. The runs are in `doc/failures.md`.
 
 The noise at the decision, 0.83 to 1.16 mV at 3 sigma (an estimate from `.noise`), is over
-the 0.3 mV row and stands on the pending list. Most of it is the amplifier's tail current
-noise: a per-device breakdown, in `doc/failures.md`, puts 33 to 42 % of it in the tail bias (scratch `.noise` runs outside CI, extracted pzc and amp).
-The calibration row still closes with room, because the worst zero error is 11.9 %.
+the 0.3 mV row and stands on the pending list. A per-device breakdown, in `doc/failures.md`,
+puts 33 to 42 % of it in the amplifier's tail bias (scratch `.noise` runs outside CI, extracted
+pzc and amp). Three attempts are recorded in `doc/attempts/`: a filter on the tail gate gives
+0.76 mV at tt, and even a noiseless tail leaves 0.73 mV, so the row needs a narrower noise
+bandwidth at the decision (the capacitance switched onto the preamplifier outputs while CAL is
+high, not built). The row names the three records as out of reach. The transient benches are
+noiseless, so the calibration's margin against this noise is shown on the model. The model
+bench draws the decision bench four times under mismatch at each corner, gives the model their
+rms offset (0.08 to 0.12 mV) and noise (0.26 to 0.37 mV), and runs the logic's own search 1000
+times at each RQ CD with its own offset, noise and reset phase per trial. 99.97 % (tt) to 100 %
+of the trials trim within 35 % by 20 us, and the worst of all 9000 ends 38 % off at tt.
+
+The stretch row for counting at 2 Mcps is now missed at ss_cold (66.5 %), because the counting
+rows run at the code that the logic finds at RQ CD 0.7, 1.0 and 1.3 and take the lowest. At the
+ideal code with the nominal SPAD the earlier runs gave 72.7 %.
 
 | pzc | amp_ota | amp_feedback |
 |---|---|---|
@@ -128,8 +148,9 @@ The layout pictures are drawn by `layout/picture.py` (`make pictures`) from the 
 
 The plot is drawn by `tools/plot_frontend.py` from the table that the `frontend` bench writes
 (extracted pzc and amp, tt, from the CI run above). The trim code ends at 9 and every avalanche of
-the burst gives one pulse; the extra pulses before `done` are the comparator's response to
-auto-zero and CAL, which the logic ignores.
+the burst gives one pulse. The extra pulses before `done` are the comparator's response to
+auto-zero and CAL, which the logic ignores. The datasheet's other curves are drawn by
+`make datasheet` from the sign-off run.
 
 ## Running
 
@@ -147,7 +168,8 @@ make test    # unit tests, logic tests, then signoff run on every configuration,
 ```
 
 Both draw the layouts first (`make layout`, which runs `layout/draw.py` into `build/gds/`).
-`make test` is what CI runs (`.ci/run`). A single bench at one corner, while designing:
+`make test` is what CI runs (`.ci/run`). After `make test`, `make datasheet` draws the datasheet's curves from its
+sign-off run. A single bench at one corner, while designing:
 `signoff sim signoff/quench.toml BENCH --corner tt`, and `--schematic` to simulate the drawn
 blocks from their schematics.
 

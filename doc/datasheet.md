@@ -107,106 +107,110 @@ analog chain without counting, and the pair figures below use them.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit 53fe141 (`signoff run
-signoff/quench.toml`, read from its `report.json`), as the README gives them. Typ is the tt
-corner. Min and Max are the least and greatest over the three sign-off corners, with mismatch
-where the condition names samples. A cell marked "n/a until the sign-off run" is not given per
-corner by that run and will be filled from a new sign-off run. The specification's limits are in
-the README's results table.
+The figures come from the clean-clone CI run of commit ee6d7b1 on 2026-12-23 (`.ci/run` with an
+empty HOME, exit 0), read from `build/signoff/quench/spec/values.csv` and the run folders of
+`signoff run signoff/quench.toml` there. Typ is the tt corner. Min and Max are the least and
+greatest over the three sign-off corners, with mismatch where the condition names samples.
+"Extracted" means pzc, amp_ota and amp_feedback from their extracted layouts (capacitance
+only), with the comparator, injector, bias mirror and standard cells on their schematics. The
+specification's limits are in the README's results table.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Miscounted avalanches | after calibration from reset, burst of 12 avalanches | 0 | 0 | 0 | events | extracted, `frontend` |
 | Pulses for two avalanches 200 ns apart | after calibration | 2 | 2 | 2 | pulses | extracted, `frontend` |
-| Pulses for two avalanches 100 ns apart | after calibration | 1 (ss_cold) | n/a until the sign-off run | n/a until the sign-off run | pulses | extracted, `frontend` |
-| Second amplifier peak off the first, test charges 200 ns apart | after calibration | n/a until the sign-off run | n/a until the sign-off run | 0.19 (ff_hot) | % | extracted, `frontend` |
-| Second amplifier peak off the first, test charges 100 ns apart | after calibration | n/a until the sign-off run | n/a until the sign-off run | 2.4 (ss_cold) | % | extracted, `frontend` |
-| Avalanche trigger to OUT edge | worst avalanche on a recovered pad | 3.84 (ff_hot) | 4.36 | 5.60 (ss_cold) | ns | extracted, `frontend` |
-| Trigger to OUTA crossing VTH | same avalanche | n/a until the sign-off run | n/a until the sign-off run | n/a until the sign-off run | ns | extracted, `frontend` |
-| OUTA crossing VTH to OUT edge | same avalanche | n/a until the sign-off run | n/a until the sign-off run | n/a until the sign-off run | ns | extracted, `frontend` |
-| Counting threshold at the pad | mid code, untrimmed, 20 samples, mean and 3 sigma | 66.3 (ff_hot) | n/a until the sign-off run | 134.2 (ss_cold) | mV | extracted with mismatch, `threshold` |
-| Trimmed zero against the pad pole | RQ CD 0.7 and 1.3, 5 samples | n/a until the sign-off run | n/a until the sign-off run | 11.9 (ss_cold, RQ CD 0.7) | % | extracted with mismatch, `calibrate` |
-| Reset release to done | RQ CD 0.7 and 1.3, 5 samples | n/a until the sign-off run | n/a until the sign-off run | 17.1 | us | extracted with mismatch, `calibrate` |
-| Trimmed zero against the pad pole | tt, reset 0.1, 0.45 and 0.48 us after an avalanche | n/a (tt only) | n/a (tt only) | 1.3 | % | extracted, `calibrate` |
-| Reset release to done | tt, reset 0.1, 0.45 and 0.48 us after an avalanche | n/a (tt only) | n/a (tt only) | 18.6 | us | extracted, `calibrate` |
-| Residual calibration offset at OUTA | after auto-zero, 20 samples, 3 sigma | -0.28 (ff_hot) | n/a until the sign-off run | +0.35 (ff_hot) | mV | extracted with mismatch, `decision` |
-| Noise at the decision, at OUTA | 3 sigma, estimate from `.noise` | 0.83 (ss_cold) | 0.94 | 1.16 (ff_hot) | mV | extracted, `decision` |
-| Supply current | 1.2 V, 27 C, tt, idle in count mode | n/a (tt only) | 2.31 | n/a (tt only) | mA | extracted, `power` |
-| Fast pole | codes 0 and 31 | 21.9 (ff_hot) | n/a until the sign-off run | 31.6 (ss_cold) | ns | extracted, `network` |
-| Zero over the loaded pad pole | code 0 | n/a until the sign-off run | n/a until the sign-off run | 0.63 (ss_cold) | x | extracted, `network` |
-| Zero over the loaded pad pole | code 31 | 1.47 (ff_hot) | n/a until the sign-off run | n/a until the sign-off run | x | extracted, `network` |
-| Edge attenuation, pad to X | code 16, tt | n/a (tt only) | 11.8 | n/a (tt only) | x | extracted, `network` |
-| Phase margin, amplifier and auto-zero loops | the worse of the two | 54.4 (ff_hot) | n/a until the sign-off run | n/a until the sign-off run | deg | extracted amp, `stability` |
+| Pulses for two avalanches 100 ns apart | after calibration | 1 (ss_cold) | 2 | 2 | pulses | extracted, `frontend` |
+| Second amplifier peak off the first, test charges 200 ns apart | after calibration | 0.05 (tt) | 0.05 | 0.19 (ff_hot) | % | extracted, `frontend` |
+| Second amplifier peak off the first, test charges 100 ns apart | after calibration | 0.56 (ff_hot) | 1.10 | 2.36 (ss_cold) | % | extracted, `frontend` |
+| Avalanche trigger to OUT edge | worst avalanche, 1 us after the previous one | 3.84 (ff_hot) | 4.36 | 5.60 (ss_cold) | ns | extracted, `frontend` |
+| Trigger to OUTA crossing VTH | same avalanche | 2.30 (ff_hot) | 2.47 | 3.81 (ss_cold) | ns | extracted, `frontend` |
+| OUTA crossing VTH to OUT edge | same avalanche | 1.54 (ff_hot) | 1.89 | 1.89 (tt) | ns | extracted, `frontend` |
+| Counting threshold at the pad, 3-sigma bounds | mid code, untrimmed, 20 samples | 66.3 (ff_hot) | 79.2 to 128.2 | 134.2 (ss_cold) | mV | extracted with mismatch, `threshold` |
+| Trimmed zero against the pad pole | RQ CD 0.7 and 1.3, 5 samples | 0.77 (ss_cold) | 5.45 | 11.9 (ss_cold, RQ CD 0.7) | % | extracted with mismatch, `calibrate` |
+| Reset release to done | RQ CD 0.7 and 1.3, 5 samples | 16.4 | 17.1 | 17.1 | us | extracted with mismatch, `calibrate` |
+| Trimmed zero against the pad pole | reset 0.1, 0.45 and 0.48 us after an avalanche | | 1.28 | | % | extracted, `calibrate` (tt only) |
+| Reset release to done | reset 0.1, 0.45 and 0.48 us after an avalanche | 18.2 | | 18.6 | us | extracted, `calibrate` (tt only) |
+| Residual calibration offset at OUTA, 3-sigma bounds | after auto-zero, 20 samples | -0.28 (ff_hot) | -0.19 to +0.28 | +0.35 (ff_hot) | mV | extracted with mismatch, `decision` |
+| Noise at the decision, at OUTA, 3 sigma | estimate from `.noise` | 0.83 (ss_cold) | 0.94 | 1.16 (ff_hot) | mV | extracted, `decision` |
+| Calibration yield | 1000 trials at each RQ CD 0.7, 1.0 and 1.3, zero within 35 % by 20 us | 99.97 (tt) | 99.97 | 100 | % | model, `model` |
+| Worst trimmed zero over those trials | same | 25.0 (ff_hot) | 38.4 | 38.4 (tt) | % | model, `model` |
+| Supply current | 1.2 V, 27 C, idle in count mode | | 2.31 | | mA | extracted, `power` (tt only) |
+| Fast pole | codes 0 and 31 | 21.9 (ff_hot) | 26.5 | 31.6 (ss_cold) | ns | extracted, `network` |
+| Zero over the loaded pad pole | code 0 | 0.27 (ff_hot) | 0.43 | 0.63 (ss_cold) | x | extracted, `network` |
+| Zero over the loaded pad pole | code 31 | 1.47 (ff_hot) | 2.35 | 3.45 (ss_cold) | x | extracted, `network` |
+| Edge attenuation, pad to X | code 16 | | 11.9 | | x | extracted, `network` (tt only) |
+| Phase margin, amplifier and auto-zero loops | the worse of the two | 54.4 (ff_hot) | 61.6 | 66.3 (ss_cold) | deg | extracted amp, `stability` |
 | Comparator headroom, vds over vdsat | counting, auto-zero and CAL | 56.8 (ss_cold) | 92.4 | 92.4 (tt) | mV | extracted, `headroom` |
-| Poisson arrivals counted | 1 Mcps mean | 86.2 (ss_cold) | n/a until the sign-off run | n/a until the sign-off run | % | model, `model` |
-| Poisson arrivals counted | 2 Mcps mean | 72.7 (ss_cold) | n/a until the sign-off run | n/a until the sign-off run | % | model, `model` |
-| Compensated recovery time constant, model against transistors | trimmed code | n/a until the sign-off run | n/a until the sign-off run | 7.9 (ff_hot) | % | model and extracted, `model` |
-| pzcal setup slack, 5 % derate | stock OpenROAD flow, slow and fast Liberty corners | 9.46 (slow) | n/a (slow and fast only) | 9.78 (fast) | ns | routed logic, `flow` |
-| pzcal hold slack, 5 % derate | stock OpenROAD flow, slow and fast Liberty corners | 0.12 (fast) | n/a (slow and fast only) | 0.28 (slow) | ns | routed logic, `flow` |
+| Poisson arrivals counted | 1 Mcps, lowest of RQ CD 0.7, 1.0 and 1.3 at their found codes | 82.0 (ss_cold) | 89.9 | 92.5 (ff_hot) | % | model, `model` |
+| Poisson arrivals counted | 2 Mcps, same | 66.5 (ss_cold) | 80.1 | 88.0 (ff_hot) | % | model, `model` |
+| Compensated recovery time constant, model against transistors | compensating code | 2.1 (ss_cold) | 3.6 | 7.9 (ff_hot) | % | model and extracted, `model` |
+| OUTA residue 400 ns after an avalanche, model against transistors | 8 codes either side of the compensating code | 1.1 (ss_cold) | 1.3 | 1.7 (ff_hot) | % | model and extracted, `model` |
+| pzcal setup slack, 5 % derate | stock OpenROAD flow | 9.41 (slow) | | 9.76 (fast) | ns | routed logic, `flow` |
+| pzcal hold slack, 5 % derate | stock OpenROAD flow | 0.12 (fast) | | 0.28 (slow) | ns | routed logic, `flow` |
 
-"Extracted" means pzc, amp_ota and amp_feedback from their extracted layouts, with the other
-blocks on their schematics. The threshold is the counting threshold referred to the pad, and its
-Min and Max are the lowest and highest 3-sigma bounds over the corners. That run gives them per
-corner as 79.2 to 128.2 mV (tt), 89.2 to 134.2 mV (ss_cold) and 66.3 to 123.1 mV (ff_hot). It
-gives the delay split only at ss_cold, 3.81 ns from the trigger to OUTA crossing VTH and 1.79 ns
-from there to OUT. The noise row is an estimate from `.noise`, because ngspice has no periodic
-noise analysis, and it is over the specification's 0.3 mV (on the pending list).
+A blank cell is a figure that the run gives at one corner only. For the threshold and the
+residual offset, Min and Max are the lowest and highest 3-sigma bounds over the corners and Typ
+gives both bounds at tt; at ss_cold the threshold bounds are 89.2 to 134.2 mV and at ff_hot
+66.3 to 123.1 mV. For the calibration rows with samples, Min and Max are the best and worst
+sample over the corners and Typ is the worst sample at tt. For the worst trimmed zero of the
+yield trials, Min and Max are the least and greatest of the three corners' worst trials. The delay's two parts belong to the worst avalanche of each corner, so the
+comparator's part is largest at tt. The noise row is an estimate from `.noise`, because ngspice
+has no periodic noise analysis, and it is over the project's 0.3 mV row (on the pending list).
+
+The calibration yield is the logic's own search (`rtl/pzcal.sv`) around the real-number model,
+with a decision offset drawn per trial and a decision noise drawn per decision. Their sigmas
+come from four mismatch draws of the `decision` bench that the model bench makes at the same
+corner: an rms offset of 0.093, 0.083 and 0.118 mV and an rms noise of 0.30, 0.26 and 0.37 mV
+(tt, ss_cold, ff_hot). The `decision` row's 20 samples spread with a sigma of 0.078, 0.063 and
+0.104 mV about means of 0.045 to 0.061 mV, so the four draws, whose rms includes the mean, give
+the model a little more offset than the row shows. One trial of the 3000 at tt ends 38 % off
+the pad pole.
 
 ## Typical curves
 
-Every curve is drawn by a script in `tools/` from what a bench writes in its run folder, and
-`make datasheet` draws them all again. It runs the network, model and frontend benches at tt
-into `build/datasheet/`, and reads the threshold samples and the delay split from the sign-off
-run in `build/signoff/quench/`, so `make signoff` must run first. The footer of each picture
-names the script and the folder that it read.
+Every curve is drawn by a script in `tools/` from what a bench wrote in its run folder of the
+clean-clone CI run of commit ee6d7b1 (`build/signoff/quench/` of that run, pzc and amp
+extracted). `make datasheet` draws them all again from the sign-off run in
+`build/signoff/quench/`, so `make signoff` must run first. The footer of each picture names the
+script and the folder that it read.
 
 ![Network transfer at codes 0, 16 and 31](network_tt.png)
 
 The magnitude of X/PAD with the pad driven by a voltage and the amplifier on X, at codes 0, 16
-and 31. It is drawn by `tools/plot_network.py` from the `network.dat` tables of `signoff sim
-signoff/quench.toml network --corner tt` of commit 9716335 (extracted pzc and amp). The DC
-division is the same at every code, the zero moves with the code, and the high-frequency level
-sets the attenuation (11.87 at code 16 in this run).
+and 31 at tt, drawn by `tools/plot_network.py` from the `network.dat` tables of the `network`
+bench. The DC division is the same at every code, the zero moves with the code, and the level
+above the fast pole sets the attenuation (11.9 at code 16).
 
 ![Calibration from reset, then a burst, at tt](frontend_tt.png)
 
-OUTA, OUT and done during calibration from reset and the burst that follows, from the table of
-the `frontend` bench in the clean-clone CI run of commit 53fe141 (extracted pzc and amp, tt),
-drawn by `tools/plot_frontend.py`. The trim code ends at 9. The picture does not show the code
-against time, because the bench's table holds no code bits. `tools/plot_frontend.py` draws the
-code as a fourth panel once the table holds `v(code0)` to `v(code4)`. The extra pulses before
-done are the comparator's response to auto-zero and CAL.
+The trigger, OUTA against VTH, the trim code, and OUT and done during calibration from reset and
+the burst that follows, drawn by `tools/plot_frontend.py` from the table of the `frontend` bench
+at tt. The code starts at 16 and ends at 9 after five decisions, when done rises ahead of the
+burst. The extra pulses on OUT before done are the comparator's response to auto-zero
+and CAL, which the logic ignores.
 
-![Counted share against arrival rate](counting_tt.png)
+![Counted share against arrival rate](counting.png)
 
-Output pulses over Poisson arrivals on the real-number model with the tt parameters, drawn by
-`tools/plot_counting.py` from the `count` lines of `model.log` in the run folder of `signoff sim
-signoff/quench.toml model --corner tt` of commit 9716335. That run counts at 1 and 2 Mcps only
-(92.5 % and 86.3 %). The script reads every rate that the model bench writes, so the sweep from
-0.1 to 5 Mcps will show once the bench counts there. The triangles mark the counting rows of the
-specification.
+Output pulses over 2000 Poisson arrivals at each mean rate from 0.1 to 5 Mcps, on the
+real-number model with each corner's parameters, at the code that the logic finds for the
+nominal SPAD. It is drawn by `tools/plot_counting.py` from the `count` lines of `model.log` in
+each corner's folder of the `model` bench. The triangles mark the counting rows, which take
+5000 arrivals at each RQ CD and its own found code, so their figures differ a little from this
+curve. The loss at low rates shows a dead time of about 0.1 us after each pulse.
 
 ![Threshold spread over mismatch](threshold.png)
 
-The counting threshold at the pad for each mismatch sample, with the mean plus and minus three
-sigma and the 65 and 135 mV limits. It is drawn by `tools/plot_threshold.py` from the
-`threshold_mv` line of each sample's `run.log` (`spec/threshold/CORNER_sample_N/`), which a
-`signoff run` and a `signoff sim` both write. Neither `report.json` nor `spec/values.csv` holds
-the samples themselves, only the 3-sigma bounds, and the script checks its own bounds against
-`values.csv` and, for a sign-off run, the worst of them against the report. The picture comes
-from `signoff sim signoff/quench.toml threshold --corner tt,ss_cold,ff_hot --samples 20` of
-commit 9716335 (extracted pzc and amp), whose bounds equal those of the CI run above.
-`make datasheet` draws it from the sign-off run instead. Note how little room the ss_cold upper
+The counting threshold at the pad for each of the 20 mismatch samples per corner, with the mean
+plus and minus three sigma and the 65 and 135 mV limits, drawn by `tools/plot_threshold.py` from
+the `threshold_mv` line of each sample's `run.log`. The script checks its bounds against
+`values.csv` and the worst of them against the report. Note how little room the ss_cold upper
 bound leaves to the 135 mV limit.
 
 ![Delay split per corner](delay.png)
 
 The worst avalanche-to-OUT delay at each corner, split where OUTA crosses VTH, drawn by
 `tools/plot_delay.py` from the `delay_ns`, `delay_amplifier_ns` and `delay_comparator_ns` lines
-that `tools/frontend.py` writes in each corner's `post.log`. The picture comes from `signoff sim
-signoff/quench.toml frontend` of commit 9716335 at tt and at ss_cold and ff_hot (two runs,
-extracted pzc and amp), whose delays equal those of the CI run above (4.36, 5.60 and 3.84 ns).
-`make datasheet` draws it from the sign-off run and checks the worst delay against its report.
+that `tools/frontend.py` writes in each corner's `post.log`, and checked against the report.
 
 ## Layout
 

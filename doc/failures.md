@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carried the pair's well. The tail kicked INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dipped by 5 to 10 mV and recovered in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Fixed by putting the pair's well on VDD. In a scratch deck at ss_cold (avalanche 1.0 us after the previous one, code 8, schematic amplifier) the count delay fell from 5.02 to 4.65 ns, and in the sign-off runs with pzc and amp extracted the worst delay fell from 5.81 to 5.17 ns (5.55 to 5.04 ns on the schematic). The body effect lifts the tail, so the pair's least margin over vdsat rose from 56 to 158 mV (ff_hot) and the tail device keeps 182 mV (ss_cold). X now sees the pair's gate-to-well capacitance, which lengthened the fast pole by about 6 %, so CP went from four 2.63 pF units to four 2.44 pF units (fast pole 21.9 to 31.6 ns). The amplifier's phase margin fell from 57.3 to 54.4 deg at ff_hot.
 
-**Noise at the decision of 0.83 to 1.16 mV at 3 sigma, against 0.3 mV** (clean-clone CI run of commit 53fe141). It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs of the tree of commit e9b1a93, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 27 % (ss_cold) to 34 % (ff_hot) of the noise power and the bench mirror that feeds it 5.8 to 6.9 %, both copied 44 times into the tail, and the tail device itself about 8 %. The input pair gives 20 to 24 %, the mirror loads 11 to 13 %, the feedback resistors 6 % and the comparator's own pair 4 to 7 %. The per-device parts add up to 107 to 112 % of the total, so these shares are rough. The same breakdown before the pair moved to its VDD well (tree of commit 3346d28) gave much the same, 39 to 46 % in the tail bias. On that earlier amplifier, a 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. On the present amplifier, with its pair in the VDD well, the same filter gives 0.76 mV against 0.94 mV at tt, the filter with both comparator holds at 2 pF gives 0.80 mV (the input part rose from 0.24 to 0.26 mV while kT/C fell from 0.078 to 0.062 mV), and a tail made an ideal noiseless source, as a bound, still gives 0.73 mV (`.noise` part of the decision bench on copies of the schematic, `signoff sim` at tt outside CI). The pair, the loads and the comparator alone are therefore 2.4 times over the row in the amplifier's bandwidth, and only a narrower noise bandwidth at the decision can meet it. The three attempts are recorded in the row. The calibration still holds with the measured noise: on the model, with the noise and offset of four mismatch draws of the decision bench at each corner, 99.97 % (tt) to 100 % (ss_cold, ff_hot) of 3000 trials trim within 35 % (`model` bench of this tree at the three corners, `signoff sim` outside CI, pzc and amp extracted). Not fixed.
+**Noise at the decision of 0.83 to 1.16 mV at 3 sigma, against 0.3 mV** (clean-clone CI run of commit 53fe141). It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs of the tree of commit e9b1a93, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 27 % (ss_cold) to 34 % (ff_hot) of the noise power and the bench mirror that feeds it 5.8 to 6.9 %, both copied 44 times into the tail, and the tail device itself about 8 %. The input pair gives 20 to 24 %, the mirror loads 11 to 13 %, the feedback resistors 6 % and the comparator's own pair 4 to 7 %. The per-device parts add up to 107 to 112 % of the total, so these shares are rough. The same breakdown before the pair moved to its VDD well (tree of commit 3346d28) gave much the same, 39 to 46 % in the tail bias. On that earlier amplifier, a 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. On the present amplifier, with its pair in the VDD well, the same filter gives 0.76 mV against 0.94 mV at tt, the filter with both comparator holds at 2 pF gives 0.80 mV (the input part rose from 0.24 to 0.26 mV while kT/C fell from 0.078 to 0.062 mV), and a tail made an ideal noiseless source, as a bound, still gives 0.73 mV (`.noise` part of the decision bench on copies of the schematic, `signoff sim` at tt outside CI). The pair, the loads and the comparator alone are therefore 2.4 times over the row in the amplifier's bandwidth, and only a narrower noise bandwidth at the decision can meet it. The three attempts are recorded in `doc/attempts/`. The calibration still holds with the measured noise: on the model, with the noise and offset of four mismatch draws of the decision bench at each corner, 99.97 % (tt) to 100 % (ss_cold, ff_hot) of 3000 trials trim within 35 % (`model` bench of commit 7638d46 at the three corners, `signoff sim` outside CI, pzc and amp extracted). Not fixed.
 
 ## Comparator
 
