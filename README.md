@@ -47,7 +47,10 @@ first 12 minutes, exit 0), read from the `report.json` and `spec/values.csv` of 
 signoff/quench.toml` there. pzc, amp_ota and amp_feedback are simulated from their
 extracted layouts (Magic, capacitance only) in every bench, and the comparator, injector, bias
 and standard cells from their schematics. The worst corner is given, with mismatch where the
-row asks for it. Later commits change only documents.
+row asks for it. The next commit, d3a1b99, names the decision-noise attempts as files
+(`doc/attempts/`), draws the datasheet curves from the sign-off run and changes documents.
+Its own clean-clone CI run (41.7 min, exit 0) gave every figure of `spec/values.csv`
+unchanged. Later commits change only documents.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
