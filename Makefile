@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED  := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all setup tools layout pictures tt test unit signoff datasheet clean
+.PHONY: all setup tools layout pictures tt op-seeds test unit signoff datasheet clean
 
 all: cosim layout
 
@@ -39,6 +39,14 @@ pictures: $(LAYOUTS)
 # the whole circuit at the typical corner
 tt: tools cosim layout
 	$(SIGNOFF) sim signoff/quench.toml frontend --corner tt
+
+# threshold at ss_cold on a seed whose operating points once needed source stepping
+# (doc/operating_point.md)
+OP_SEED ?= 1
+
+op-seeds: tools cosim layout
+	$(SIGNOFF) sim signoff/quench.toml threshold --corner ss_cold --samples 60 --seed $(OP_SEED) -j 2 \
+	    --out build/op-seeds
 
 setup:
 	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet pytest

@@ -26,7 +26,7 @@ xota x inn out iba vdd 0 amp_ota
 vprobe fb out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xfeedback fb inn vcm 0 amp_feedback
-xcomp_load out vth low low low comp_load_out ibc vdd 0 comp
+xcomp_load out vth vcm low low low comp_load_out ibc vdd 0 comp
 xload_out comp_load_buf comp_load_out vdd 0 sg13g2_buf_1
 
 .control

@@ -30,7 +30,7 @@ vhigh high 0 {vdd}
 xpzc pad x vcm low low low high low vdd 0 pzc
 xamp x inp vcm iba vdd 0 amp
 
-* threshold, 13.1 mV above the baseline through 1 kOhm
+* threshold, VTH level above the baseline through 1 kOhm
 vvth vth_src 0 {vth_level}
 rvth vth_src vth 1k
 
@@ -40,7 +40,8 @@ rvth vth_src vth 1k
 vaz az_src 0 pwl(0 {vdd} 500n {vdd} 501n 0)
 raz az_src az_in 50
 xbaz az az_in vdd 0 sg13g2_buf_2
-vcal cal_src 0 pwl(0 0 1055n 0 1056n {vdd})
+vcal cal_src cal_level pwl(0 0 1055n 0 1056n {vdd})
+vcalnoise cal_level 0 dc 0
 rcal cal_src cal_in 50
 xbcal cal cal_in vdd 0 sg13g2_buf_2
 vhyst hyst_src 0 0
@@ -48,7 +49,7 @@ rhyst hyst_src hyst_in 50
 xbhyst hyst hyst_in vdd 0 sg13g2_buf_2
 
 * comparator and its load
-xc inp vth cal az hyst out ib vdd 0 comp
+xc inp vth vcm cal az hyst out ib vdd 0 comp
 xload out_buf out vdd 0 sg13g2_buf_1
 
 .control
@@ -56,32 +57,50 @@ xload out_buf out vdd 0 sg13g2_buf_1
 set tstop = 1255n
 set tlast = 1254n
 
-* noise at the auto-zero operating point
-* The hold noise is referred to OUTA by the closed-loop gain from INP to the
-* holds at 1 kHz, and the stage noise by its gain at 10 MHz, above the loop
-* crossover and below the first-stage pole.
+* noise estimates
+* Two parts add at the decision. The auto-zero part is the loop's own noise frozen
+* on the holds, taken at the auto-zero operating point and referred to OUTA by the
+* closed-loop gain from INP to the holds at 1 kHz. The decision part is the first
+* stage's noise while CAL is high, with the filter in and the holds frozen: CAL is
+* raised with AZ still high, so that the loop still sets the operating point, and
+* the holds are made 1 F in small signal, which opens the loop for .noise. It is
+* referred to OUTA by the open stage's gain at 1 kHz. Both are counted from 200 kHz,
+* since slower noise is the same at the end of auto-zero and at the sample about
+* 0.8 us later, and cancels.
 ac dec 10 1k 10g
 let hold_gain = mag(v(xc.ha)[0] - v(xc.hb)[0])
-let stage_gain = mag(v(xc.d2)[40] - v(xc.d1)[40])
 set hold_gain = "$&hold_gain"
-set stage_gain = "$&stage_gain"
 destroy all
-noise v(xc.ha,xc.hb) vbase dec 20 1 10g
+noise v(xc.ha,xc.hb) vbase dec 20 200k 10g
 setplot noise2
 let hold_noise = onoise_total
 set hold_noise = "$&hold_noise"
 destroy all
-noise v(xc.d2,xc.d1) vbase dec 20 1 10g
+
+let supply = @vdd[dc]
+alter vcalnoise dc = $&supply
+alter @c.xc.xaz.xca.c1[m] = 1e12
+alter @c.xc.xaz.xcb.c1[m] = 1e12
+ac dec 10 1k 10g
+let stage_gain = mag(v(xc.d2)[0] - v(xc.d1)[0])
+set stage_gain = "$&stage_gain"
+destroy all
+noise v(xc.d2,xc.d1) vbase dec 20 200k 10g
 setplot noise2
 let stage_noise = onoise_total
 set stage_noise = "$&stage_noise"
 destroy all
-let ktc_mv_est = 1000*$hold_noise/$hold_gain
-let input_mv = 1000*$stage_noise/$stage_gain
-let noise_mv_est = sqrt(ktc_mv_est^2 + input_mv^2)
+alter @c.xc.xaz.xca.c1[m] = 1
+alter @c.xc.xaz.xcb.c1[m] = 1
+alter vcalnoise dc = 0
+
+let az_noise_mv_est = 1000*$hold_noise/$hold_gain
+let decision_noise_mv_est = 1000*$stage_noise/$stage_gain
+let noise_mv_est = sqrt(az_noise_mv_est^2 + decision_noise_mv_est^2)
 let noise_3sigma_mv_est = 3 * noise_mv_est
-print ktc_mv_est noise_mv_est noise_3sigma_mv_est
-echo "ktc_mv_est and noise_mv_est are estimates from .noise, because ngspice devices are silent in transient"
+let cal_gain = $stage_gain
+print az_noise_mv_est decision_noise_mv_est noise_mv_est noise_3sigma_mv_est cal_gain
+echo "the noise figures are estimates from .noise, because ngspice devices are silent in transient"
 
 * bisection, 9 steps to 20 uV
 * Each run records the residue that OUTA carries at the sample over its level at

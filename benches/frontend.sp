@@ -4,8 +4,11 @@ frontend: calibration from reset, then a burst of avalanches and test charges
 .include ../bench/spad.spice
 .include ../bench/sources.spice
 .include ../bench/logic.spice
+.include ../bench/supply.spice
 
+* board supply, and the chip's rails behind the bond wires
 vdd vdd 0 {vdd}
+xbond vdd 0 chip_vdd chip_vss bondwires
 xreferences vcm vth ibias 0 references
 
 * Avalanche train every 3 us through calibration, then a burst at mixed spacings
@@ -39,20 +42,17 @@ rt0 t0_source t0 50
 vt1 t1_source 0 pwl(0 0 32.2u 0 32.201u {vdd} 34.1u {vdd} 34.101u 0 36.1u 0 36.101u {vdd})
 rt1 t1_source t1 50
 
-xcore pad vcm vth ibias code0 code1 code2 code3 code4 az cal hyst t0 t1 out vdd 0 core
+xcore pad vcm vth ibias code0 code1 code2 code3 code4 az cal hyst t0 t1 out chip_vdd chip_vss core
 xload out_load out vdd 0 sg13g2_buf_1
 xlogic out code0 code1 code2 code3 code4 az cal hyst done vdd 0 logic release=0.7u
 
 .control
-save trigger out done t0 t1 xcore.outa vth pad code0 code1 code2 code3 code4 az cal
+save trigger out done t0 t1 xcore.outa vth pad code0 code1 code2 code3 code4 az cal chip_vdd chip_vss
 * The step may grow to 1 ns between edges. A 0.2 ns cap moved the delay by under
 * 0.01 ns at three times the run time.
 tran 0.2n 45u 0 1n
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat v(trigger) v(out) v(done) v(t0) v(t1) v(xcore.outa) v(vth) v(code0) v(code1) v(code2) v(code3) v(code4)
-let last = length(time) - 1
-let final_code = (v(code4)[last] gt 0.6) * 16 + (v(code3)[last] gt 0.6) * 8 + (v(code2)[last] gt 0.6) * 4 + (v(code1)[last] gt 0.6) * 2 + (v(code0)[last] gt 0.6)
-echo "final_code = $&final_code"
+wrdata frontend.dat v(trigger) v(out) v(done) v(t0) v(t1) v(xcore.outa) v(vth) v(code0) v(code1) v(code2) v(code3) v(code4) v(chip_vdd) v(chip_vss)
 .endc
 .end

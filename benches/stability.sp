@@ -28,7 +28,7 @@ xota x inn out iba vdd 0 amp_ota
 vprobe fb out dc 0 ac 0
 iprobe 0 out dc 0 ac 0
 xfeedback fb inn vcm 0 amp_feedback
-xcomp_load out vth low low low comp_load_out ibc vdd 0 comp
+xcomp_load out vth vcm low low low comp_load_out ibc vdd 0 comp
 xload_out comp_load_buf comp_load_out vdd 0 sg13g2_buf_1
 
 * auto-zero loop, broken between hold A and the auxiliary gate, fed by a whole amplifier
@@ -38,8 +38,9 @@ xbias2 ibias2 iba2 ibc2 vdd 0 bias
 xamp x outa vcm iba2 vdd 0 amp
 xpre outa vth gate_a hb steer steerb hystb d1 d2 cm ibc2 vdd 0 comp_pre
 xaz d1 d2 hold_a hb high low steer steerb ibc2 vdd 0 comp_az
-xout d1 d2 cm low hystb az_out vdd 0 comp_out
-xcwires d1 d2 hold_a hb az_out 0 comp_wires
+xfilter d1 d2 cm low vdd 0 comp_filter
+xout d1 d2 cm low steerb hystb az_out vdd 0 comp_out
+xcwires d1 d2 hold_a hb low az_out 0 comp_wires
 xload_az az_buf az_out vdd 0 sg13g2_buf_1
 vprobe_az gate_a hold_a dc 0 ac 0
 iprobe_az 0 hold_a dc 0 ac 0

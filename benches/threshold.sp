@@ -16,8 +16,12 @@ vhigh high 0 {vdd}
 vtrigger trigger 0 pwl(0 0 100n 0 101n 1 103n 1 104n 0)
 xspad pad trigger 0 spad va={60 + excess}
 * The comparator is auto-zeroed for the first 50 ns, as at power-up, so that its holds start defined.
+* HYST rises only when auto-zero ends, as the logic drives it. With HYST high during auto-zero,
+* the output's hysteresis source feeds back into D2, and draws whose output rests near its trip
+* point get two operating points that gmin stepping cannot reach (doc/operating_point.md).
 vaz az 0 pwl(0 {vdd} 50n {vdd} 51n 0)
-xcore pad vcm vth ibias low low low low high az low high low low out vdd 0 core
+vhyst hyst 0 pwl(0 0 50n 0 51n {vdd})
+xcore pad vcm vth ibias low low low low high az low hyst low low out vdd 0 core
 xload out_load out vdd 0 sg13g2_buf_1
 
 .control

@@ -55,7 +55,7 @@ that the design carries and the bench or row that covers it in ``signoff/quench.
      - serious
      - Edge capture by a flop clocked by the comparator, sample 3 cycles after the
        synchronised edge (400 to 500 ns), holds of at least 1 pF with half-size dummies,
-       kT/C printed from ``.noise`` as an estimate.
+       the noise at the decision printed from ``.noise`` as an estimate (see E3).
      - ``decision`` bench; the sequence bench checks the sample time
    * - R6
      - Calibration time ignored synchroniser latency and lost avalanches, about 22 us.
@@ -86,7 +86,7 @@ that the design carries and the bench or row that covers it in ``signoff/quench.
        the dead zone and LSB reach 39 % at ss_cold.
      - serious
      - The ``decision`` bench prints the total noise at the decision from ``.noise``, as an
-       estimate, beside the kT/C part.
+       estimate, beside its auto-zero part (see E3).
      - ``decision`` bench; the ``decision_noise`` row
    * - C2
      - With a first-stage gain of 20 in the AZ loop, about 0.6 mV of the standing VTH
@@ -245,6 +245,147 @@ Findings D6 to D8 came from a reading of the logic, its benches and the model on
        stops the model with an error. Every testbench sets the threshold from the
        threshold shot.
      - ``tests/test_model.py`` (unknown, missing and repeated parameters); every model row
+
+Findings E1 to E13 came from a review of the comparator on commit c9b6abf: its netlists, the
+frontend waveforms of a clean-clone CI run, and short single-corner runs of the comparator.
+E14 came from the clean-clone CI run of commit e4c2688. The comparator is still on its schematic, so each fix is shown with the wire estimates that
+its layout is expected to add. Figures of the present design come from the clean-clone CI run
+that the README's results table names; figures of earlier states come from the review or from
+scratch runs outside CI, which ``doc/failures.md`` names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 28 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The comparator kicked its own threshold. At ss_cold, on the worst avalanche, the
+       pair's gate-drain capacitance pulled VTH up by 1.7 to 1.8 mV into the 5 pF behind
+       the bench's 1 kOhm, so OUTA stayed under VTH for about 1.2 ns and the delay was
+       5.60 ns.
+     - serious
+     - Each gate of the pair sees the opposite drain through 175 fF, so a differential
+       swing of D1 and D2 puts no charge on VTH or OUTA, and the 5 pF on VTH returns to
+       VCM. With the bench's bond wires the largest VTH move during the worst avalanche
+       is 1.6 mV at ss_cold (``frontend.vth_kick_mv``). The crossing came 1.2 ns earlier but the delay
+       only 0.14 ns sooner, because OUTA pauses just past VTH at ss_cold, and with VTH
+       raised to 13.6 mV for the threshold row the delay is 5.78 ns there. The 4.8 ns aim
+       is missed after three recorded attempts (``doc/attempts/timing_*.md``).
+     - ``timing`` row; ``frontend.vth_kick_mv``; ``timing_margin`` on the pending list
+   * - E2
+     - Auto-zero ran out of range near 2.5 sigma: at ss_cold the loop held VTH 2 mV above
+       its level and collapsed at 3 mV, with the auxiliary pair fully steered.
+     - serious
+     - Auxiliary tail from 120 to 180 uA, its pair and steering switches 1.5 times wider
+       at the same density, so that SA and the tail keep their headroom.
+     - ``az_range`` bench and row (VTH 5 mV either way, null within 1 mV); ``headroom``
+   * - E3
+     - The noise at the decision was not out of reach: the noise bandwidth there was 170 to
+       297 MHz. ``ktc_mv_est`` was the loop's noise frozen on the holds, not kT/C.
+     - serious
+     - 10 pF across D1 and D2 while CAL is high, parked on CM while CAL is low, behind
+       switches wide enough for ss_cold, and 4 pF holds. The bench estimates the decision
+       part with the holds frozen in small signal, prints the auto-zero part as
+       ``az_noise_mv_est``, and counts both from 200 kHz. 0.20 to 0.22 mV at 3 sigma.
+     - ``decision_noise`` row, no longer out of reach
+   * - E4
+     - The threshold row was met by 0.8 mV at ss_cold and 1.3 mV at ff_hot, under the
+       4 to 5 mV sampling error of a 20-sample 3-sigma bound. About half the spread of the
+       means is the amplifier's replica drift.
+     - serious
+     - Not fixed. With VTH at 13.6 mV the bounds are 68.3 to 128.0 mV over the corners, a
+       span of 59.7 mV against the 56 mV that the 72 to 128 mV aim allows, so VTH alone
+       cannot centre it. The replica is in the drawn ``amp_ota``, and the larger comparator
+       loads buy about 1.5 mV at each end for 0.3 ns at ss_cold.
+     - ``threshold`` row; ``threshold_margin`` on the pending list
+   * - E5
+     - The decision budget was met by 3 uV at ff_hot, where the CAL gain is lowest.
+     - moderate
+     - Not fixed, and now missed at ff_hot (-0.50 mV): the decision filter's lag on the
+       bench's steep tail and the 1 fF estimate from CAL onto one hold moved the mean by
+       about -0.2 mV. The random part is the auto-zero stage's offset against the second
+       stage's, over the CAL gain. Three configurations are recorded in
+       ``doc/failures.md``.
+     - ``decision_budget`` row, on the pending list
+   * - E6
+     - The second avalanche of the 200 ns pair at ss_cold peaked only 1.9 mV over VTH,
+       because the trimmed code there attenuates the edge about 26 times.
+     - serious
+     - Printed as figures: the trimmed code and the second peak over VTH for the 200 and
+       100 ns pairs. A threshold that follows the code is left for later. With VTH raised
+       to 13.6 mV for the threshold row the margin at ss_cold fell to 1.49 mV, which is
+       on the pending list.
+     - ``frontend.trim_code``, ``frontend.avalanche_200_second_over_vth_mv``,
+       ``frontend.avalanche_100_second_over_vth_mv``; ``pair_margin`` on the pending list
+   * - E7
+     - The model re-derived the comparator threshold from the pad threshold at every code,
+       9.7 mV at code 0 and 19.5 mV at code 7 at ss_cold.
+     - serious
+     - The threshold at OUTA is measured on the core and held at every code.
+     - ``counting`` and ``counting_2m`` rows; ``tests/test_model.py``
+   * - E8
+     - The yield took its offset and noise sigmas from four draws.
+     - moderate
+     - 20 draws, in a bench of its own.
+     - ``calibration_yield`` row (``yield`` bench)
+   * - E9
+     - No wire between the cells was estimated, and the comparator's own estimates were low.
+     - moderate
+     - 20 fF on X, 30 fF on PAD, 15 fF on INN, 10 fF on the amplifier output, 40 fF on D1
+       and D2, and 1 fF from CAL onto one hold only. The holds are alike only by layout
+       today, one hanging off Z and the other off VR. The layout will draw them as a
+       mirrored pair under one shield with their switches and dummies alike, and route
+       no control line over one and not the other.
+     - every ``quench`` bench
+   * - E10
+     - VCM moved with every avalanche (9 mV at code 16) while VTH was decoupled to VSS, and
+       the bench supply had no impedance.
+     - moderate
+     - VTH's 5 pF returns to VCM. The frontend bench runs the core behind 1 nH and 0.2 Ohm
+       on VDD and VSS, and the core has a 48 pF decoupling block damped by 5 to 6 Ohm.
+     - ``frontend`` bench, ``supply_bounce_mv`` and ``ground_bounce_mv``
+   * - E11
+     - Comments disagreed with the kit (the counting resistors, RZ, the hold reference), and
+       the counting switch was 2.14 kOhm at ss_cold.
+     - minor
+     - Comments corrected, and the counting switch is 16 um wide.
+     - reading ``ip/comp.spice`` and ``ip/pzc.spice``
+   * - E12
+     - OUT pulses at every auto-zero start and CAL decision during calibration.
+     - minor
+     - The datasheet's pin table says that OUT is valid only once done is high, and gives
+       the pulses. At ff_hot OUT also toggles every 11 to 22 ns for the last 160 to 230 ns
+       of four of the five auto-zeros, where the output stage rests on its trip point with
+       hysteresis off; the logic keeps its capture flop cleared then. A counted output that
+       stays low while AZ or CAL is high is not built.
+     - ``doc/datasheet.md``
+   * - E13
+     - An operating point that depends on the draw: one ss_cold sample in 20 of the
+       threshold bench failed on another seed. The bench auto-zeroed with HYST high, so the
+       hysteresis source closed a positive loop into D2 while the output sat on its trip
+       point, and draws inside the hysteresis window had two operating points. Nodesets did
+       not help, since the point they must give depends on the draw.
+     - serious
+     - The threshold bench raises HYST when auto-zero ends, as the logic does, and the
+       comparator holds hysteresis off while the auxiliary pair is steered in, so no bench
+       or logic can close that loop.
+     - ``make op-seeds`` (seed 1, 60 samples at ss_cold, recorded in
+       ``doc/operating_point.md``)
+   * - E14
+     - Found in the clean-clone CI run of commit e4c2688: at ff_hot the first decision after
+       reset kept the MSB with OUTA 1 mV under its stored level, and four of five
+       ``calibrate`` samples at RQ CD 0.7 ended 23 % off. The holds started at their
+       floating level, and the 4 pF holds on 1 uA had not reached their null in the 700 ns
+       of auto-zero before that decision.
+     - serious
+     - ``pzcal`` holds AZ high in reset, so the holds settle while reset is held; the
+       datasheet asks for at least 10 us of reset after the supply and bias are up.
+     - ``calibration`` row (ff_hot, RQ CD 0.7); the reset checks of
+       ``tests/logic/pzcal_tb.sv``
 
 Planted faults
 --------------

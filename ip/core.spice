@@ -16,18 +16,23 @@ xbuft1 t1 T1 VDD VSS sg13g2_buf_2
 * signal path
 xpzc PAD x VCM b0 b1 b2 b3 b4 VDD VSS pzc
 xamp x outa VCM iba VDD VSS amp
-xcomp outa VTH cal az hyst compout ibc VDD VSS comp
+xcomp outa VTH VCM cal az hyst compout ibc VDD VSS comp
 xbufout OUT compout VDD VSS sg13g2_buf_2
 
 * test charge and bias
 xinj PAD t0 t1 VDD VSS inj
 xbias IBIAS iba ibc VDD VSS bias
 
-xwires outa iba ibc compout VSS core_wires
+* supply decoupling
+xdecap VDD VSS decap
+
+xwires PAD x outa iba ibc compout VSS core_wires
 .ends core
 
 * estimated wire loads between the blocks, dropped once the core is drawn
-.subckt core_wires outa iba ibc compout VSS
+.subckt core_wires PAD x outa iba ibc compout VSS
+xcpad PAD VSS cparasitic c=30f  $ pad to the network and the injector
+xcx x VSS cparasitic c=20f  $ network to the amplifier input
 xcouta outa VSS cparasitic c=40f  $ amplifier to comparator, about 100 um
 xciba iba VSS cparasitic c=20f
 xcibc ibc VSS cparasitic c=20f

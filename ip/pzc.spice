@@ -1,7 +1,7 @@
 * Compensation network: RZ || CZ[4:0] from the pad to X, RP || CP from X to VCM
 .subckt pzc PAD X VCM B0 B1 B2 B3 B4 VDD VSS
 
-* zero resistor RZ, about 1.4 MOhm
+* zero resistor RZ, 1.49 MOhm at tt
 xrz1 PAD rz1 VSS rhigh w=0.5u l=115u  $ 0.5 um keeps the body short; the four segments lie folded side by side
 xrz2 rz1 rz2 VSS rhigh w=0.5u l=115u
 xrz3 rz2 rz3 VSS rhigh w=0.5u l=115u

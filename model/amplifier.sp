@@ -15,7 +15,7 @@ vinput input_source 0 dc 0.15 ac 1 pwl(0 0.15 100n 0.15 100.2n 0.17 300n 0.17 30
 rinput input_source input 50
 xamp input outa vcm iba vdd 0 amp
 iba iba 0 10u
-xload outa vth low az high load_out ibl vdd 0 comp
+xload outa vth vcm low az high load_out ibl vdd 0 comp
 ibl ibl 0 10u
 xwire outa 0 cparasitic c=40f
 xload_buffer load_buffer load_out vdd 0 sg13g2_buf_2
@@ -26,7 +26,7 @@ xload_buffer load_buffer load_out vdd 0 sg13g2_buf_2
 xreferences_ramp vcm_ramp vth_ramp ibias_ramp 0 references
 vramp ramp_source 0 pwl(0 0.15 200n 0.15 1.2u 0.2 2.2u 0.12)
 rramp ramp_source ramp 50
-xcomp ramp vth_ramp low az high compout ibc vdd 0 comp
+xcomp ramp vth_ramp vcm low az high compout ibc vdd 0 comp
 ibc ibc 0 10u
 xbuffer buffer compout vdd 0 sg13g2_buf_2
 

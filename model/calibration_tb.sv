@@ -175,21 +175,19 @@ module calibration_tb;
 
   initial begin
     string parameters;
-    real   tau_r_low, tau_r_high, threshold_pad_v;
+    real   tau_r_low, tau_r_high;
     int    status;
     int    phases = 30;
 
     if (!$value$plusargs("parameters=%s", parameters)
         || !$value$plusargs("tau_r_low=%f", tau_r_low)
-        || !$value$plusargs("tau_r_high=%f", tau_r_high)
-        || !$value$plusargs("threshold_pad=%f", threshold_pad_v)) begin
-      $display("calibration_tb: needs +parameters= +tau_r_low= +tau_r_high= (ns) +threshold_pad= (V)");
+        || !$value$plusargs("tau_r_high=%f", tau_r_high)) begin
+      $display("calibration_tb: needs +parameters= +tau_r_low= +tau_r_high= (ns)");
       $fatal(1);
     end
     void'($value$plusargs("phases=%d", phases));
     model.load_parameters(parameters, status);
     if (status != 0) $fatal(1);
-    model.set_threshold(threshold_pad_v);
 
     for (int phase = 0; phase < phases; phase++) run_case(tau_r_low, 0.7, phase);
     for (int phase = 0; phase < phases; phase++) run_case(tau_r_high, 1.3, phase);

@@ -1,4 +1,4 @@
-model core transients: one avalanche at the trimmed code, then the count threshold
+model core transients: one avalanche at the trimmed code, then the count threshold at the pad and at OUTA
 .param code=16
 .param excess=2
 
@@ -30,6 +30,8 @@ set low = 0.05
 set high = 0.6
 set tripped = 0
 set quiet = 0
+set tripped_outa = 0
+set quiet_outa = 0
 let half = @vdd[dc] / 2
 repeat 8
   let middle = ($low + $high) / 2
@@ -39,7 +41,7 @@ repeat 8
   * A run that counts stops 20 ns after OUT is high and the avalanche is quenched,
   * as in benches/threshold.sp. delete drops the saves as well.
   delete all
-  save pad out vdd xspad.hold
+  save pad out vdd xspad.hold xcore.outa
   stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
   tran 0.1n 300n
   let last_time = time[length(time) - 1]
@@ -55,16 +57,22 @@ repeat 8
   meas tran pad_peak max v(pad) from=100n to=$&last_time
   meas tran pad_rest find v(pad) at=95n
   meas tran supply find v(vdd) at=95n
+  meas tran outa_peak max v(xcore.outa) from=100n to=$&last_time
+  meas tran outa_rest find v(xcore.outa) at=95n
   let pad_step = pad_peak - pad_rest
+  let outa_step = outa_peak - outa_rest
   if out_peak > supply / 2
     set high = "$&middle"
     set tripped = "$&pad_step"
+    set tripped_outa = "$&outa_step"
   else
     set low = "$&middle"
     set quiet = "$&pad_step"
+    set quiet_outa = "$&outa_step"
   end
   destroy all
 end
 echo "threshold $tripped $quiet"
+echo "threshold_outa $tripped_outa $quiet_outa"
 .endc
 .end

@@ -42,9 +42,10 @@ module quench (
   real clip_low_v;
 
   // Comparator
-  // The threshold stays out of reach until set_threshold has fired its shot. The decision
-  // offset and noise act only with CAL high, and a testbench draws them from the sigmas.
-  real threshold_v = 10.0;
+  // The count threshold is the OUTA step over VCM at which the transistors count, one value
+  // for every code. The decision offset and noise act only with CAL high, and a testbench
+  // draws them from the sigmas.
+  real threshold_v;
   real hysteresis_v;
   real delay_ns;
   real offset_sigma_v;
@@ -77,7 +78,7 @@ module quench (
   endtask
 
   // File parameters, each required exactly once
-  localparam int PARAMETERS = 15;
+  localparam int PARAMETERS = 16;
 
   function automatic string parameter_name(input int index);
     case (index)
@@ -96,6 +97,7 @@ module quench (
       12:      return "delay_ns";
       13:      return "offset_sigma_v";
       14:      return "noise_sigma_v";
+      15:      return "threshold_v";
       default: return "";
     endcase
   endfunction
@@ -121,6 +123,7 @@ module quench (
       12: delay_ns = value;
       13: offset_sigma_v = value;
       14: noise_sigma_v = value;
+      15: threshold_v = value;
       default: ;
     endcase
     return index;
@@ -186,25 +189,11 @@ module quench (
       $display("quench: %s holds %0d codes, not 32", path, codes_seen);
       status = 1;
     end
-    reset_state();
-  endtask
-
-  // Count threshold: the OUTA peak of one avalanche whose pad step is the transistors' count
-  // threshold, fired 1 us after the call at the present code
-  task automatic set_threshold(input real pad_step_v);
-    real excess_nominal, highest;
-    excess_nominal = excess_v;
-    threshold_v    = 10.0;
-    excess_v       = pad_rest_v + pad_step_v + hold_drop_v;
-    #1000;
-    highest = outa;
-    arrival = 1'b1;
-    repeat (2000) begin
-      #(step_ns);
-      if (outa > highest) highest = outa;
+    if (status == 0 && threshold_v <= 0.0) begin
+      $display("quench: the threshold in %s is not above VCM", path);
+      status = 1;
     end
-    threshold_v = highest - vcm_v;
-    excess_v    = excess_nominal;
+    reset_state();
   endtask
 
   // First-order lag over one step for an input that moves linearly from previous to present.

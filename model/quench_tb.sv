@@ -1,4 +1,4 @@
-// Counting testbench of the quench model: threshold shot, isolated avalanche, Poisson arrivals
+// Counting testbench of the quench model: isolated avalanche, Poisson arrivals
 `timescale 1ns / 1ps
 
 module quench_tb;
@@ -16,7 +16,6 @@ module quench_tb;
   string       parameters, waveform;
   int          arrivals = 5000;
   logic [4:0]  trim_code;
-  real         threshold_pad_v;
   int unsigned seed = 1;
   int          pulses;
   logic        counting = 1'b0;
@@ -61,9 +60,8 @@ module quench_tb;
     real sweep_rates[7];
 
     if (!$value$plusargs("parameters=%s", parameters)
-        || !$value$plusargs("code=%d", trim_code)
-        || !$value$plusargs("threshold_pad=%f", threshold_pad_v)) begin
-      $display("quench_tb: needs +parameters= +code= +threshold_pad=");
+        || !$value$plusargs("code=%d", trim_code)) begin
+      $display("quench_tb: needs +parameters= +code=");
       $fatal(1);
     end
     void'($value$plusargs("arrivals=%d", arrivals));
@@ -81,9 +79,7 @@ module quench_tb;
       dut.reset_state();
     end
 
-    dut.set_threshold(threshold_pad_v);
     $display("threshold_outa %g", dut.threshold_v);
-    if (dut.threshold_v <= 0.0) $fatal(1);
     settle(10.0);
 
     // Isolated avalanche, written out for the same fits as the transistors

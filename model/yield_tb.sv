@@ -35,8 +35,7 @@ module yield_tb;
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
-  // Free-running avalanche train, so every trial meets it at its own phase. It starts once
-  // the threshold shot is over.
+  // Free-running avalanche train, so every trial meets it at its own phase
   initial begin
     #(AVALANCHE_FIRST);
     forever begin
@@ -91,29 +90,28 @@ module yield_tb;
 
   initial begin
     string      parameters;
-    real        threshold_pad_v;
     real        tau_r_low, tau_r_nominal, tau_r_high;
     real        tau_r_ns[3];
     real        rqcd[3];
     int         trials;
     int         passed, failures, total;
-    real        worst, error, magnitude, phase;
+    real        worst, error, magnitude, phase, offset, offset_sum;
     realtime    worst_done, done_time;
     logic [4:0] found;
     int         status;
 
     if (!$value$plusargs("parameters=%s", parameters)
-        || !$value$plusargs("threshold_pad=%f", threshold_pad_v)
         || !$value$plusargs("tau_r_low=%f", tau_r_low)
         || !$value$plusargs("tau_r_nominal=%f", tau_r_nominal)
         || !$value$plusargs("tau_r_high=%f", tau_r_high)) begin
-      $display("yield_tb: needs +parameters= +threshold_pad= +tau_r_low= +tau_r_nominal= +tau_r_high= (ns)");
+      $display("yield_tb: needs +parameters= +tau_r_low= +tau_r_nominal= +tau_r_high= (ns)");
       $fatal(1);
     end
     rqcd     = '{0.7, 1.0, 1.3};
     tau_r_ns = '{tau_r_low, tau_r_nominal, tau_r_high};
     trials = 1000;
     void'($value$plusargs("trials=%d", trials));
+    if (trials < 0) $fatal(1);
     void'($value$plusargs("seed=%d", seed));
     model.load_parameters(parameters, status);
     if (status != 0) $fatal(1);
@@ -122,9 +120,8 @@ module yield_tb;
       $fatal(1);
     end
 
-    // Threshold shot at the reset code, with the logic held in reset
-    model.set_threshold(threshold_pad_v);
     $display("threshold_outa %g", model.threshold_v);
+    $display("sigmas %g %g", model.offset_sigma_v, model.noise_sigma_v);
 
     // The code that the logic finds with no offset and no noise
     for (int k = 0; k < 3; k++) begin
@@ -132,40 +129,47 @@ module yield_tb;
       $display("found %.1f %0d %.4f %.3f", rqcd[k], found, 100.0 * error, done_time / 1000.0);
     end
 
-    // Trials, each with its own offset, noise and reset phase
-    noisy      = 1'b1;
-    total      = 0;
-    passed     = 0;
-    failures   = 0;
-    worst      = 0.0;
-    worst_done = 0.0;
-    for (int k = 0; k < 3; k++) begin
-      int  passed_here;
-      real worst_here;
-      passed_here = 0;
-      worst_here  = 0.0;
-      for (int t = 0; t < trials; t++) begin
-        phase = $floor(uniform() * AVALANCHE_PERIOD) + 0.5;
-        trial(tau_r_ns[k], model.offset_sigma_v * gauss(), phase, found, error, done_time);
-        magnitude = error < 0.0 ? -error : error;
-        total++;
-        if (magnitude <= ZERO_LIMIT && done_time <= DONE_LIMIT) begin
-          passed++;
-          passed_here++;
-        end else begin
-          failures++;
+    // Trials, each with its own offset, noise and reset phase. With none, only the codes
+    // found are printed.
+    if (trials > 0) begin
+      noisy      = 1'b1;
+      total      = 0;
+      passed     = 0;
+      failures   = 0;
+      worst      = 0.0;
+      worst_done = 0.0;
+      offset_sum = 0.0;
+      for (int k = 0; k < 3; k++) begin
+        int  passed_here;
+        real worst_here;
+        passed_here = 0;
+        worst_here  = 0.0;
+        for (int t = 0; t < trials; t++) begin
+          phase = $floor(uniform() * AVALANCHE_PERIOD) + 0.5;
+          offset = model.offset_sigma_v * gauss();
+          offset_sum += offset * offset;
+          trial(tau_r_ns[k], offset, phase, found, error, done_time);
+          magnitude = error < 0.0 ? -error : error;
+          total++;
+          if (magnitude <= ZERO_LIMIT && done_time <= DONE_LIMIT) begin
+            passed++;
+            passed_here++;
+          end else begin
+            failures++;
+          end
+          if (magnitude > worst) worst = magnitude;
+          if (magnitude > worst_here) worst_here = magnitude;
+          if (done_time > worst_done) worst_done = done_time;
         end
-        if (magnitude > worst) worst = magnitude;
-        if (magnitude > worst_here) worst_here = magnitude;
-        if (done_time > worst_done) worst_done = done_time;
+        $display("yield %.1f %0d %0d %.4f", rqcd[k], trials, passed_here, 100.0 * worst_here);
       end
-      $display("yield %.1f %0d %0d %.4f", rqcd[k], trials, passed_here, 100.0 * worst_here);
+      $display("trials = %0d", total);
+      $display("yield_pct = %.4f", 100.0 * passed / total);
+      $display("zero_error_worst_pct = %.4f", 100.0 * worst);
+      $display("cal_time_worst_us = %.4f", worst_done / 1000.0);
+      $display("failures = %0d", failures);
+      $display("offset_rms_mv = %.6f", 1000.0 * $sqrt(offset_sum / total));
     end
-    $display("trials = %0d", total);
-    $display("yield_pct = %.4f", 100.0 * passed / total);
-    $display("zero_error_worst_pct = %.4f", 100.0 * worst);
-    $display("cal_time_worst_us = %.4f", worst_done / 1000.0);
-    $display("failures = %0d", failures);
     $finish;
   end
 

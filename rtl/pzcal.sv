@@ -2,8 +2,8 @@
 // that starts from 10000 and takes one decision per avalanche.
 // A flop clocked by cmp catches each avalanche edge, and the first edge after reset only sets
 // the time reference. On every later edge we raise cal and keep the trial bit if cmp is still
-// high 400 to 500 ns after the edge. The comparator is auto-zeroed 2.0 us after each edge, and
-// after five decisions done rises and the code holds until reset.
+// high 400 to 500 ns after the edge. The comparator is auto-zeroed in reset and 2.0 us after
+// each edge, and after five decisions done rises and the code holds until reset.
 
 module pzcal (
     input  logic       clk,
@@ -88,7 +88,7 @@ module pzcal (
       reference_taken <= 1'b0;
       ignore          <= 2'd0;
       edge_clear      <= 1'b1;
-      az              <= 1'b0;
+      az              <= 1'b1;
       cal             <= 1'b0;
       hyst            <= 1'b0;
       done            <= 1'b0;
@@ -96,8 +96,12 @@ module pzcal (
       if (ignore != 2'd0) ignore <= ignore - 2'd1;
 
       case (state)
-        // The reset auto-zero shares the end count with the long one, so it starts the
-        // timer closer to it.
+        // The comparator auto-zeroes all through reset, so that its holds, which start
+        // anywhere at power-up, have settled by the first decision; a 4 pF hold on the
+        // auto-zero stage's 1 uA slews too slowly to reach its null in the 700 ns of
+        // auto-zero that come before it. The reset auto-zero ends two cycles after this
+        // state, and shares the end count with the long one, so it starts the timer closer
+        // to it.
         START: begin
           az    <= 1'b1;
           timer <= AZ_CYCLES - RESET_AZ_CYCLES + 6'd1;

@@ -10,6 +10,7 @@ import frontend  # noqa: E402
 import waves  # noqa: E402
 
 VDD = 1.2
+VTH = 0.1613
 STEP = 1e-9
 
 
@@ -17,14 +18,19 @@ def pulse(times, start, width, high):
     return [high if any(begin <= moment < begin + width for begin in start) else 0.0 for moment in times]
 
 
-def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6, trip=2e-9):
-    """OUTA steps past VTH trip seconds after each trigger and falls back 60 ns later."""
+def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6, trip=2e-9, heights=None, code=19):
+    """OUTA steps past VTH trip seconds after each trigger and falls back 60 ns later.
+
+    heights gives OUTA's level after chosen triggers (0.45 V otherwise). The code bits
+    hold code from the start, and the chip's rails sit at VDD and ground.
+    """
+    heights = heights or {}
     times = [index * STEP for index in range(int(stop / STEP))]
     outa = [0.15] * len(times)
     for begin in triggers:
         for index, moment in enumerate(times):
             if begin + trip <= moment < begin + 60e-9:
-                outa[index] = 0.45
+                outa[index] = heights.get(begin, 0.45)
     for begin, height in zip(charges, peaks):
         for index, moment in enumerate(times):
             if begin <= moment < begin + 60e-9:
@@ -37,8 +43,18 @@ def table(triggers, outputs, done_at=1e-6, charges=(), peaks=(), stop=10e-6, tri
         "v(t0)": pulse(times, charges[:1], 1e-6, VDD),
         "v(t1)": pulse(times, charges[1:2], 1e-6, VDD),
         "v(xcore.outa)": outa,
-        "v(vth)": [0.1613] * len(times),
+        "v(vth)": [VTH] * len(times),
+        **{f"v(code{bit})": [VDD * ((code >> bit) & 1)] * len(times) for bit in range(5)},
+        "v(chip_vdd)": [VDD] * len(times),
+        "v(chip_vss)": [0.0] * len(times),
     }
+
+
+def bump(data, name, start, width, height):
+    """Adds height to one column for start <= time < start + width."""
+    for index, moment in enumerate(data["time"]):
+        if start <= moment < start + width:
+            data[name][index] += height
 
 
 TRIGGERS = [2.0e-6, 2.2e-6, 4.0e-6, 4.1e-6, 6.0e-6]
@@ -174,5 +190,131 @@ def test_delay_split_belongs_to_the_worst_avalanche(trips):
 def test_output_without_amplifier_crossing_fails():
     data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
     data["v(vth)"] = [1.0] * len(data["time"])
+    with pytest.raises(waves.WaveError):
+        frontend.measure(data, VDD)
+
+
+# trimmed code
+
+def test_trim_code_reads_the_bits_lowest_first():
+    figures = frontend.measure(table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], code=19), VDD)
+    assert figures["trim_code"] == 19
+
+
+def test_trim_code_is_the_code_after_calibration():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], code=16)
+    bump(data, "v(code0)", 1e-6, 10e-6, VDD)
+    bump(data, "v(code3)", 1e-6, 10e-6, VDD)
+    assert frontend.measure(data, VDD)["trim_code"] == 25
+
+
+def test_undecided_code_bit_fails():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], code=19)
+    data["v(code2)"] = [VDD / 2] * len(data["time"])
+    with pytest.raises(waves.WaveError):
+        frontend.measure(data, VDD)
+
+
+def test_missing_code_bit_fails():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
+    del data["v(code4)"]
+    with pytest.raises(waves.WaveError):
+        frontend.measure(data, VDD)
+
+
+# second avalanche of a pair against VTH
+
+def test_second_avalanche_over_vth_keeps_its_sign():
+    heights = {2.2e-6: VTH + 2.0e-3, 4.1e-6: VTH - 1.5e-3}
+    figures = frontend.measure(table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], heights=heights), VDD)
+    assert figures["avalanche_200_second_over_vth_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["avalanche_100_second_over_vth_mv"] == pytest.approx(-1.5, abs=0.01)
+
+
+def test_second_avalanche_peak_stops_at_the_next_avalanche():
+    triggers = [2.0e-6, 2.2e-6, 2.32e-6, 4.0e-6, 4.1e-6, 6.0e-6]
+    heights = {2.2e-6: VTH + 3.0e-3}
+    figures = frontend.measure(table(triggers, [moment + 4e-9 for moment in triggers], heights=heights), VDD)
+    assert figures["avalanche_200_second_over_vth_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_second_avalanche_peak_stops_after_its_window():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], heights={2.2e-6: VTH + 3.0e-3})
+    bump(data, "v(xcore.outa)", 2.2e-6 + frontend.PEAK_WINDOW + 10e-9, 20e-9, 0.3)
+    assert frontend.measure(data, VDD)["avalanche_200_second_over_vth_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_second_avalanche_takes_the_larger_of_the_pair_in_either_order():
+    for first, second in ((VTH + 1e-3, VTH + 4e-3), (VTH + 4e-3, VTH + 1e-3)):
+        heights = {2.0e-6: first, 2.2e-6: second}
+        figures = frontend.measure(table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS], heights=heights), VDD)
+        assert figures["avalanche_200_second_over_vth_mv"] == pytest.approx(1000 * (second - VTH), abs=0.01)
+
+
+# VTH kick during the worst avalanche
+
+KICK_TRIGGERS = [2.0e-6, 2.2e-6, 4.0e-6, 4.1e-6, 6.0e-6, 8.0e-6]
+
+
+def kick_table(delays, kicks):
+    """Isolated avalanches at 6 and 8 us with their own delays and VTH kicks."""
+    outputs = [moment + 4e-9 for moment in KICK_TRIGGERS[:4]] + [6.0e-6 + delays[0], 8.0e-6 + delays[1]]
+    data = table(KICK_TRIGGERS, outputs)
+    for start, kick in zip((6.0e-6, 8.0e-6), kicks):
+        bump(data, "v(vth)", start + 1e-9, 2e-9, kick)
+    return data
+
+
+@pytest.mark.parametrize("delays", [(4e-9, 6e-9), (6e-9, 4e-9)])
+def test_vth_kick_belongs_to_the_worst_avalanche(delays):
+    kicks = (1.75e-3, 0.6e-3) if delays[0] > delays[1] else (0.6e-3, 1.75e-3)
+    figures = frontend.measure(kick_table(delays, kicks), VDD)
+    assert figures["vth_kick_mv"] == pytest.approx(1.75, abs=0.01)
+
+
+def test_vth_kick_keeps_its_sign():
+    figures = frontend.measure(kick_table((4e-9, 6e-9), (0.0, -1.2e-3)), VDD)
+    assert figures["vth_kick_mv"] == pytest.approx(-1.2, abs=0.01)
+
+
+def test_vth_kick_is_taken_against_vth_before_the_trigger():
+    data = kick_table((4e-9, 6e-9), (0.0, 1.75e-3))
+    bump(data, "v(vth)", 7.0e-6, 3e-6, 2e-3)
+    assert frontend.measure(data, VDD)["vth_kick_mv"] == pytest.approx(1.75, abs=0.01)
+
+
+def test_vth_kick_stops_at_the_output_edge():
+    data = kick_table((4e-9, 6e-9), (0.0, 1.75e-3))
+    bump(data, "v(vth)", 8.0e-6 + 8e-9, 5e-9, 5e-3)
+    assert frontend.measure(data, VDD)["vth_kick_mv"] == pytest.approx(1.75, abs=0.01)
+
+
+# chip supply
+
+@pytest.mark.parametrize("sizes", [(30e-3, 12e-3), (12e-3, 30e-3)])
+def test_supply_and_ground_bounce_in_either_order(sizes):
+    droop, lift = sizes
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
+    data["v(chip_vdd)"] = [VDD - 0.5e-3] * len(data["time"])
+    data["v(chip_vss)"] = [0.5e-3] * len(data["time"])
+    bump(data, "v(chip_vdd)", 4.5e-6, 2e-9, -droop)
+    bump(data, "v(chip_vss)", 6.5e-6, 2e-9, lift)
+    bump(data, "v(chip_vss)", 0.5e-6, 2e-9, 0.1)
+    bump(data, "v(chip_vss)", 7.5e-6, 2e-9, 0.1)
+    figures = frontend.measure(data, VDD)
+    assert figures["supply_bounce_mv"] == pytest.approx(-1000 * max(droop, lift), abs=0.01)
+    assert figures["ground_bounce_mv"] == pytest.approx(1000 * lift, abs=0.01)
+
+
+def test_supply_bounce_is_taken_against_the_rails_before_each_avalanche():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
+    bump(data, "v(chip_vdd)", 3.5e-6, 7e-6, -5e-3)
+    bump(data, "v(chip_vdd)", 6.2e-6, 2e-9, -3e-3)
+    assert frontend.measure(data, VDD)["supply_bounce_mv"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_missing_chip_rail_fails():
+    data = table(TRIGGERS, [moment + 4e-9 for moment in TRIGGERS])
+    del data["v(chip_vss)"]
     with pytest.raises(waves.WaveError):
         frontend.measure(data, VDD)

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -115,6 +116,19 @@ def test_pad_threshold_takes_the_middle_and_rejects_failed_searches():
         model_fit.pad_threshold("no result\n")
 
 
+def test_outa_threshold_reads_its_own_line():
+    text = (CASES / "core_threshold.txt").read_text()
+    assert model_fit.pad_threshold(text) == pytest.approx(0.2062)
+    assert model_fit.outa_threshold(text) == pytest.approx(0.01525)
+    with pytest.raises(model_fit.FitError, match="threshold_outa"):
+        model_fit.outa_threshold(text.replace("threshold_outa 0.0154 0.0151", "threshold_outa 0"))
+    with pytest.raises(model_fit.FitError, match="threshold_outa"):
+        model_fit.outa_threshold(text.replace("threshold_outa 0.0154 0.0151",
+                                              "threshold_outa 0.0151 0.0154"))
+    with pytest.raises(model_fit.FitError, match="threshold_outa"):
+        model_fit.outa_threshold(text + "threshold_outa 0.0154 0.0151\n")
+
+
 # fits
 
 @pytest.mark.parametrize("tau", [12e-9, 27e-9, 60e-9])
@@ -183,6 +197,42 @@ def test_counts_fail_on_nothing_or_garbage():
         model_fit.counts("count 1 5000\n")
     with pytest.raises(model_fit.FitError):
         model_fit.counts("count 1 0 0\n")
+    with pytest.raises(model_fit.FitError):
+        model_fit.counts("count 1 5000 44x5\n")
+    with pytest.raises(model_fit.FitError, match="twice"):
+        model_fit.counts("count 1 5000 4435\ncount 1 5000 4400\n")
+
+
+def test_counts_reject_more_pulses_than_arrivals():
+    assert model_fit.counts("count 2 5000 5000\n")[2.0] == pytest.approx(100)
+    with pytest.raises(model_fit.FitError, match="more pulses"):
+        model_fit.counts("count 2 5000 5001\n")
+
+
+def count_shares(*logs):
+    return {rqcd: model_fit.counts((CASES / "model_counts" / "picks" / log).read_text())
+            for rqcd, log in zip((0.7, 1.0, 1.3), logs)}
+
+
+def test_lowest_share_picks_the_worst_rqcd_in_either_order():
+    # count_rqcd logs: 1 Mcps 4115, 4380, 4250 of 5000; 2 Mcps 3360, 3905, 3620
+    shares = count_shares("low.log", "high.log", "middle.log")
+    assert model_fit.lowest_share(shares, 1.0) == (pytest.approx(82.3), 0.7)
+    assert model_fit.lowest_share(shares, 2.0) == (pytest.approx(67.2), 0.7)
+    shares = count_shares("high.log", "middle.log", "low.log")
+    assert model_fit.lowest_share(shares, 1.0) == (pytest.approx(82.3), 1.3)
+    assert model_fit.lowest_share(shares, 2.0) == (pytest.approx(67.2), 1.3)
+
+
+def test_lowest_share_needs_the_rate_everywhere():
+    shares = count_shares("low.log", "high.log", "middle.log")
+    del shares[1.0][2.0]
+    with pytest.raises(model_fit.FitError, match="1.0"):
+        model_fit.lowest_share(shares, 2.0)
+    with pytest.raises(model_fit.FitError):
+        model_fit.lowest_share({}, 1.0)
+    with pytest.raises(model_fit.FitError):
+        count_shares("garbled.log", "high.log", "middle.log")
 
 
 def test_error_pct_is_against_the_transistors():
@@ -208,12 +258,14 @@ def test_calibration_results_need_every_case():
 # the model itself, in Icarus
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = Path(__file__).parent / "cases"
 
 
 PARAMETERS = {"excess_v": 2, "hold_drop_v": 0.1, "pad_rest_v": 0, "tau_rise_ns": 12,
               "tau_r_ns": 1000, "vcm_v": 0.15, "gain": 2, "tau_amp_ns": 1.7,
               "slew_v_per_ns": 0.3, "clip_high_v": 1.18, "clip_low_v": 0.02,
-              "hysteresis_v": 0.003, "delay_ns": 3, "offset_sigma_v": 0, "noise_sigma_v": 0}
+              "hysteresis_v": 0.003, "delay_ns": 3, "offset_sigma_v": 0, "noise_sigma_v": 0,
+              "threshold_v": 0.015}
 
 
 def write_parameters(path, table, **changes):
@@ -240,8 +292,7 @@ def run_model(tmp_path, zero_over_pad_pole, arrivals=20):
         delay_ns=2)
     waveform = tmp_path / "outa.dat"
     result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
-                             f"+waveform={waveform}", "+code=16", "+threshold_pad=0.1",
-                             f"+arrivals={arrivals}"], capture_output=True, text=True, check=True)
+                             f"+waveform={waveform}", "+code=16", f"+arrivals={arrivals}"], capture_output=True, text=True, check=True)
     return result.stdout, waves.read_table(waveform)
 
 
@@ -267,6 +318,20 @@ def test_model_slow_zero_leaves_a_tail_below_the_baseline(tmp_path):
     assert min(after) > 0.15
 
 
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_holds_the_threshold_at_every_code(tmp_path):
+    # zeros from 0.6 to 1.6 us: the OUTA peak of one pad step moves with the code, the
+    # threshold must not
+    table = [(25, 600 + 1000 * code / 31, 0.0015) for code in range(32)]
+    parameters = write_parameters(tmp_path / "parameters.txt", table, threshold_v=0.0123)
+    image = build_model(tmp_path)
+    for code in (0, 31):
+        result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
+                                 f"+code={code}", "+no_counts"], capture_output=True, text=True,
+                                check=True)
+        assert "threshold_outa 0.0123" in result.stdout
+
+
 def run_calibration(tmp_path, tau_r_low, tau_r_high, phases=2):
     # array from 0.6 to 1.6 us against a 1 us pad pole, with a tt-like amplifier
     table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
@@ -277,7 +342,7 @@ def run_calibration(tmp_path, tau_r_low, tau_r_high, phases=2):
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
                              f"+tau_r_low={tau_r_low}", f"+tau_r_high={tau_r_high}",
-                             f"+phases={phases}", "+threshold_pad=0.1"], capture_output=True,
+                             f"+phases={phases}"], capture_output=True,
                             text=True, check=True)
     return model_fit.calibration_results(result.stdout, 2 * phases)
 
@@ -298,12 +363,13 @@ def test_calibration_flags_a_pad_pole_outside_the_array(tmp_path):
     assert results["zero_error_worst_pct"] > 35
 
 
-def test_bench_fails_and_prints_nothing_outside_the_tool(monkeypatch, capsys):
+@pytest.mark.parametrize("mode", [[], ["--yield"], ["--logic"]])
+def test_bench_fails_and_prints_nothing_outside_the_tool(monkeypatch, capsys, mode):
     import model_bench
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.chdir(ROOT)
-    assert model_bench.main(["model_bench.py"]) != 0
+    assert model_bench.main(["model_bench.py", *mode]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -311,16 +377,18 @@ def test_bench_refuses_an_unknown_argument(monkeypatch, capsys):
     import model_bench
     monkeypatch.chdir(ROOT)
     assert model_bench.main(["model_bench.py", "--counting"]) != 0
+    assert model_bench.main(["model_bench.py", "--yield", "--logic"]) != 0
     assert capsys.readouterr().out == ""
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
-@pytest.mark.parametrize("changes", [{"gian": 5.0}, {"gain": None}, {"noise_sigma_v": None}])
+@pytest.mark.parametrize("changes", [{"gian": 5.0}, {"gain": None}, {"noise_sigma_v": None},
+                                     {"threshold_v": None}, {"threshold_v": 0}])
 def test_model_refuses_an_unknown_or_missing_parameter(tmp_path, changes):
     table = [(25, 1000, 0.0015)] * 32
     parameters = write_parameters(tmp_path / "parameters.txt", table, **changes)
     result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
-                             "+code=16", "+threshold_pad=0.1", "+no_counts"],
+                             "+code=16", "+no_counts"],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "count" not in result.stdout.split()
@@ -332,7 +400,7 @@ def test_model_refuses_a_repeated_parameter(tmp_path):
     parameters = write_parameters(tmp_path / "parameters.txt", [(25, 1000, 0.0015)] * 32)
     parameters.write_text(parameters.read_text() + "gain 3\n")
     result = subprocess.run(["vvp", "-n", str(build_model(tmp_path)), f"+parameters={parameters}",
-                             "+code=16", "+threshold_pad=0.1", "+no_counts"],
+                             "+code=16", "+no_counts"],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "given twice" in result.stdout
@@ -370,6 +438,24 @@ def test_residue_known_answer_and_sign():
         model_fit.residue(time, values, START, 2e-6)
 
 
+def test_largest_residue_error_in_either_order():
+    # code 3: 10 % off, code 19: 50 % off
+    assert model_fit.largest_residue_error({3: (2.2e-3, 2.0e-3), 19: (-3.0e-3, -2.0e-3)}) == (
+        pytest.approx(50), 19)
+    assert model_fit.largest_residue_error({3: (-3.0e-3, -2.0e-3), 19: (2.2e-3, 2.0e-3)}) == (
+        pytest.approx(50), 3)
+
+
+def test_largest_residue_error_sees_a_swapped_sign():
+    # the right size with the wrong sign is 200 % off, more than a residue 10 % off
+    assert model_fit.largest_residue_error({3: (2.2e-3, 2.0e-3), 19: (2.0e-3, -2.0e-3)}) == (
+        pytest.approx(200), 19)
+    with pytest.raises(model_fit.FitError):
+        model_fit.largest_residue_error({})
+    with pytest.raises(model_fit.FitError):
+        model_fit.largest_residue_error({3: (2.2e-3, 2.0e-3), 19: (1e-3, 0.0)})
+
+
 def test_residue_error_is_against_the_transistors_in_both_orders():
     assert model_fit.residue_error_pct(2.2e-3, 2.0e-3) == pytest.approx(10)
     assert model_fit.residue_error_pct(2.0e-3, 2.2e-3) == pytest.approx(100 * 0.2 / 2.2)
@@ -381,6 +467,7 @@ def test_residue_error_is_against_the_transistors_in_both_orders():
 YIELD_TEXT = """found 0.7 4 -0.46 18.2
 found 1.0 9 -1.29 18.2
 found 1.3 13 -1.74 18.2
+sigmas 0.000105 0.000312
 yield 0.7 10 10 12.0
 yield 1.0 10 9 38.4
 yield 1.3 10 10 16.6
@@ -389,6 +476,7 @@ yield_pct = 96.6667
 zero_error_worst_pct = 38.4
 cal_time_worst_us = 19.0
 failures = 1
+offset_rms_mv = 0.1012
 """
 
 
@@ -397,12 +485,47 @@ def test_yield_results_read_every_rqcd():
     assert results["found"] == {0.7: 4, 1.0: 9, 1.3: 13}
     assert results["shares"][1.0] == pytest.approx(90)
     assert results["summary"]["yield_pct"] == pytest.approx(96.6667)
+    assert results["sigmas"] == (pytest.approx(0.105e-3), pytest.approx(0.312e-3))
     with pytest.raises(model_fit.FitError, match="trial"):
         model_fit.yield_results(YIELD_TEXT, 20)
     with pytest.raises(model_fit.FitError, match="0.7, 1.0 and 1.3"):
         model_fit.yield_results(YIELD_TEXT.replace("found 1.3 13", "found 1.2 13"), 10)
     with pytest.raises(model_fit.FitError, match="yield_pct"):
         model_fit.yield_results(YIELD_TEXT.replace("yield_pct", "yield_share"), 10)
+    with pytest.raises(model_fit.FitError, match="sigmas"):
+        model_fit.yield_results(YIELD_TEXT.replace("sigmas 0.000105 0.000312\n", ""), 10)
+    with pytest.raises(model_fit.FitError):
+        model_fit.yield_results(YIELD_TEXT.replace("sigmas 0.000105", "sigmas -0.000105"), 10)
+
+
+def test_found_codes_alone_and_twice():
+    found = model_fit.found_codes("\n".join(YIELD_TEXT.splitlines()[:3]))
+    assert found == {0.7: 4, 1.0: 9, 1.3: 13}
+    with pytest.raises(model_fit.FitError, match="twice"):
+        model_fit.found_codes(YIELD_TEXT + "found 1.0 10 0.5 18.2\n")
+    with pytest.raises(model_fit.FitError):
+        model_fit.found_codes(YIELD_TEXT.replace("found 1.0 9 ", "found 1.0 32 "))
+
+
+def decision_texts(folder):
+    return [path.read_text() for path in sorted((CASES / "decision_draws" / folder).glob("*.log"))]
+
+
+def test_decision_sigmas_are_the_rms_in_volts():
+    # 20 draws: offsets +-0.1 mV, ten of each sign, and noises of 0.3 mV and 0.4 mV, ten of each
+    offset, noise = model_fit.decision_sigmas(decision_texts("twenty"), 20)
+    assert offset == pytest.approx(0.1e-3, rel=1e-6)
+    assert noise == pytest.approx(math.sqrt((0.3 ** 2 + 0.4 ** 2) / 2) * 1e-3, rel=1e-6)
+
+
+def test_decision_sigmas_need_every_draw_and_every_figure():
+    texts = decision_texts("twenty")
+    with pytest.raises(model_fit.FitError, match="19 decision draws"):
+        model_fit.decision_sigmas(texts[:19], 20)
+    with pytest.raises(model_fit.FitError, match="noise_mv_est"):
+        model_fit.decision_sigmas(texts[:19] + decision_texts("garbled")[:1], 20)
+    with pytest.raises(model_fit.FitError):
+        model_fit.decision_sigmas(texts[:19] + decision_texts("garbled")[1:], 20)
 
 
 def test_mismatch_header_takes_the_mismatch_sections(tmp_path):
@@ -423,16 +546,16 @@ def test_mismatch_header_takes_the_mismatch_sections(tmp_path):
         model_bench.mismatch_header(header, tmp_path, 3)
 
 
-def run_yield(tmp_path, noise_sigma_v, trials=2):
+def run_yield(tmp_path, noise_sigma_v, trials=2, offset_sigma_v=0.0):
     table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
     parameters = write_parameters(tmp_path / "parameters.txt", table, pad_rest_v=0.0094,
-                                  noise_sigma_v=noise_sigma_v, offset_sigma_v=0.0)
+                                  noise_sigma_v=noise_sigma_v, offset_sigma_v=offset_sigma_v)
     image = tmp_path / "yield.vvp"
     sources = [os.path.join(ROOT, "rtl", "pzcal.sv")]
     sources += [os.path.join(ROOT, "model", name) for name in ("quench.sv", "yield_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
     result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}",
-                             "+threshold_pad=0.1", "+tau_r_low=700", "+tau_r_nominal=1000",
+                             "+tau_r_low=700", "+tau_r_nominal=1000",
                              "+tau_r_high=1300", f"+trials={trials}"], capture_output=True,
                             text=True, check=True)
     return model_fit.yield_results(result.stdout, trials)
@@ -450,5 +573,21 @@ def test_yield_without_noise_finds_the_pad_pole(tmp_path):
 def test_yield_falls_with_a_large_decision_noise(tmp_path):
     # 20 mV sigma swamps a residue of a few mV, so the decisions are coin tosses.
     results = run_yield(tmp_path, 0.02, trials=4)
+    assert results["summary"]["yield_pct"] < 75
+    assert results["summary"]["zero_error_worst_pct"] > 35
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_yield_draws_the_offset_from_its_sigma(tmp_path):
+    # 30 draws of 2 mV sigma: the rms lies within 30 % of it unless a factor of 2 is lost
+    results = run_yield(tmp_path, 0.0, trials=10, offset_sigma_v=2e-3)
+    assert results["sigmas"] == (pytest.approx(2e-3), 0.0)
+    assert results["summary"]["offset_rms_mv"] == pytest.approx(2.0, rel=0.3)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_yield_falls_with_a_large_decision_offset(tmp_path):
+    # 20 mV of offset and no noise: every decision of a trial leans the same way
+    results = run_yield(tmp_path, 0.0, trials=4, offset_sigma_v=0.02)
     assert results["summary"]["yield_pct"] < 75
     assert results["summary"]["zero_error_worst_pct"] > 35

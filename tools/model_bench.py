@@ -1,4 +1,5 @@
-"""Model bench: transistor runs at one corner, then the real-number model on their figures."""
+"""Model and yield benches: transistor runs at one corner, then the real-number model on their
+figures."""
 
 import os
 import re
@@ -21,7 +22,7 @@ ARRIVALS = 5000
 SWEEP_ARRIVALS = 2000
 SEED = 1
 CALIBRATION_CASES = 60
-DECISION_DRAWS = 4
+DECISION_DRAWS = 20
 YIELD_TRIALS = 1000
 RESIDUE_AFTER = 400e-9
 RESIDUE_CODES = 8
@@ -122,7 +123,7 @@ def model_run(binary, work, name, arguments):
     return result.stdout
 
 
-def calibration_run(root, work, parameters, entry, threshold):
+def calibration_run(root, work, parameters, entry):
     """pzcal around the model at this corner's parameters, at RQ CD 0.7 and 1.3 (Icarus)."""
     image = work / "calibration.vvp"
     sources = [str(root / "rtl/pzcal.sv"), str(root / "model/quench.sv"),
@@ -135,7 +136,7 @@ def calibration_run(root, work, parameters, entry, threshold):
     result = subprocess.run(
         ["vvp", "-n", str(image), f"+parameters={parameters}",
          f"+tau_r_low={entry['tau_r_short'] * 1e9:.6g}",
-         f"+tau_r_high={entry['tau_r_long'] * 1e9:.6g}", f"+threshold_pad={threshold:.6g}"],
+         f"+tau_r_high={entry['tau_r_long'] * 1e9:.6g}"],
         cwd=work, capture_output=True, text=True)
     (work / "calibration.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -144,11 +145,11 @@ def calibration_run(root, work, parameters, entry, threshold):
 
 
 def decision_draw(root, work, header, netlist, cells, seed):
-    """One mismatch draw of the decision bench: its residual offset and its noise, in mV."""
+    """One mismatch draw of the decision bench, its printed figures."""
     folder = work / f"decision_{seed}"
     deck = write_deck(root / "benches/decision.sp", folder,
                       [mismatch_header(header, work, seed), netlist, cells])
-    return model_fit.printed_figures(ngspice(deck), ["offset_mv", "noise_mv_est"])
+    return ngspice(deck)
 
 
 def residue_code(root, work, common, code):
@@ -164,9 +165,9 @@ def residue_codes(code):
     return sorted({max(0, code - RESIDUE_CODES), min(model_fit.CODES - 1, code + RESIDUE_CODES)})
 
 
-def characterise(root, work, header, netlist, full=True):
-    """Block simulations at this corner, reduced to the model's parameters. Without full, the
-    decision draws and the residue runs are left out."""
+def characterise(root, work, header, netlist, draws=0, residues=False):
+    """Block simulations at this corner, reduced to the model's parameters, with a number of
+    decision draws for the sigmas and optionally the residue runs."""
     cells = standard_cells(header)
     common = [header, netlist, cells, root / "ip/amp.spice"]
     core = common + [root / "ip/core.spice", root / "bench/spad.spice",
@@ -176,27 +177,28 @@ def characterise(root, work, header, netlist, full=True):
     amplifier_deck = write_deck(root / "model/amplifier.sp", work,
                                 common + [root / "bench/sources.spice"])
 
-    # The amplifier and the decision draws run beside the sweep and then the core transients,
-    # which wait for the code from the sweep.
+    # Two ngspice runs at a time. The core runs wait for the code from the sweep and go
+    # ahead of the decision draws, which need no code.
     with ThreadPoolExecutor(max_workers=2) as pool:
+        network_job = pool.submit(ngspice, network_deck)
         amplifier_job = pool.submit(ngspice, amplifier_deck)
-        draws = [pool.submit(decision_draw, root, work, header, netlist, cells, seed)
-                 for seed in range(1, DECISION_DRAWS + 1)] if full else []
-        network_text = ngspice(network_deck)
-        table = model_fit.network_table(network_text)
+        table = model_fit.network_table(network_job.result())
         code = model_fit.compensating_code(table)
-        residues = {other: pool.submit(residue_code, root, work, core, other)
-                    for other in residue_codes(code)} if full else {}
-        core_text = ngspice(write_deck(root / "model/core_transient.sp", work, core, code))
+        core_job = pool.submit(
+            ngspice, write_deck(root / "model/core_transient.sp", work, core, code))
+        residue_jobs = {other: pool.submit(residue_code, root, work, core, other)
+                        for other in residue_codes(code)} if residues else {}
+        draw_jobs = [pool.submit(decision_draw, root, work, header, netlist, cells, seed)
+                     for seed in range(1, draws + 1)]
+        core_text = core_job.result()
         amplifier_text = amplifier_job.result()
-        draws = [draw.result() for draw in draws]
-        residues = {other: job.result() for other, job in residues.items()}
+        draw_texts = [job.result() for job in draw_jobs]
+        residue_levels = {other: job.result() for other, job in residue_jobs.items()}
 
     amplifier = model_fit.named_figures(
         amplifier_text, "amplifier", ["gain", "tau", "slew", "clip_high", "clip_low"])
     comparator = model_fit.named_figures(
         amplifier_text, "comparator", ["rise_trip", "fall_trip", "reference"])
-    threshold = model_fit.pad_threshold(core_text)
     avalanche = waves.read_table(work / "avalanche.dat")
     time = waves.column(avalanche, "time")
     pad = waves.column(avalanche, "v(pad)")
@@ -204,10 +206,14 @@ def characterise(root, work, header, netlist, full=True):
     out = waves.column(avalanche, "v(out)")
     supply = float(environment("SIGNOFF_VDD"))
 
-    figures = {
+    # Benches without draws give the model no decision offset or noise.
+    offset_sigma, noise_sigma = (model_fit.decision_sigmas(draw_texts, draws) if draws
+                                 else (0.0, 0.0))
+    return {
         "code": code,
         "table": table,
-        "threshold_pad": threshold,
+        "threshold_pad": model_fit.pad_threshold(core_text),
+        "threshold_outa": model_fit.outa_threshold(core_text),
         "tau_transistor": model_fit.decay_tau(time, outa, TRIGGER),
         "pad_rest": model_fit.baseline(time, pad, TRIGGER),
         "tau_rise": model_fit.rise_tau(time, pad, TRIGGER, EXCESS),
@@ -215,15 +221,11 @@ def characterise(root, work, header, netlist, full=True):
                                             TRIGGER),
         "amplifier": amplifier,
         "comparator": comparator,
-        "residues": residues,
-        # The calibration testbench of the logic bench draws no offset or noise.
-        "offset_sigma": 0.0,
-        "noise_sigma": 0.0,
+        "residues": residue_levels,
+        "draws": draws,
+        "offset_sigma": offset_sigma,
+        "noise_sigma": noise_sigma,
     }
-    if full:
-        figures["offset_sigma"] = model_fit.rms([draw["offset_mv"] for draw in draws]) * 1e-3
-        figures["noise_sigma"] = model_fit.rms([draw["noise_mv_est"] for draw in draws]) * 1e-3
-    return figures
 
 
 def parameter_file(work, figures):
@@ -244,6 +246,7 @@ def parameter_file(work, figures):
         f"clip_low_v {amplifier['clip_low']:.6g}",
         f"hysteresis_v {comparator['rise_trip'] - comparator['fall_trip']:.6g}",
         f"delay_ns {figures['delay'] * 1e9:.6g}",
+        f"threshold_v {figures['threshold_outa']:.6g}",
         f"offset_sigma_v {figures['offset_sigma']:.6g}",
         f"noise_sigma_v {figures['noise_sigma']:.6g}",
     ]
@@ -261,48 +264,51 @@ def pad_poles(entry):
                            entry["tau_r_long"] * 1e9)))
 
 
+def pole_arguments(figures):
+    poles = pad_poles(figures["table"][figures["code"]])
+    return [f"+tau_r_low={poles[0.7]:.6g}", f"+tau_r_nominal={poles[1.0]:.6g}",
+            f"+tau_r_high={poles[1.3]:.6g}"]
+
+
+def found_printed(found):
+    return [(f"found_code_rqcd_{rqcd:.1f}".replace(".", "p"), found[rqcd]) for rqcd in RQCD]
+
+
 def model_figures(root, work, parameters, figures):
-    """The yield of the logic's search, then the counts, the decay and the residues."""
+    """Counts at the codes that the logic finds, the decay and the residues."""
     code = figures["code"]
-    threshold = f"+threshold_pad={figures['threshold_pad']:.6g}"
     poles = pad_poles(figures["table"][code])
-    printed = [("offset_sigma_mv", figures["offset_sigma"] * 1e3),
-               ("noise_sigma_mv", figures["noise_sigma"] * 1e3)]
 
     searcher = verilate(root, work, "yield_tb",
                         ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"])
-    text = model_run(searcher, work, "yield",
-                     [f"+parameters={parameters}", threshold, f"+trials={YIELD_TRIALS}",
-                      f"+seed={SEED}", f"+tau_r_low={poles[0.7]:.6g}",
-                      f"+tau_r_nominal={poles[1.0]:.6g}", f"+tau_r_high={poles[1.3]:.6g}"])
-    searched = model_fit.yield_results(text, YIELD_TRIALS)
-    summary = searched["summary"]
-    printed += [("yield_pct", summary["yield_pct"]),
-                ("yield_zero_error_worst_pct", summary["zero_error_worst_pct"]),
-                ("yield_cal_time_worst_us", summary["cal_time_worst_us"])]
-    for rqcd in RQCD:
-        printed.append((f"found_code_rqcd_{rqcd:.1f}".replace(".", "p"), searched["found"][rqcd]))
+    found = model_fit.found_codes(model_run(
+        searcher, work, "search",
+        [f"+parameters={parameters}", "+trials=0", *pole_arguments(figures)]))
+    printed = found_printed(found)
 
     counter = verilate(root, work, "quench_tb", ["model/quench.sv", "model/quench_tb.sv"])
-    base = [f"+parameters={parameters}", threshold, f"+seed={SEED}"]
+    base = [f"+parameters={parameters}", f"+seed={SEED}"]
 
     # counting at the codes that the logic finds, at every RQ CD
     shares = {}
     for rqcd in RQCD:
-        found = searched["found"][rqcd]
         text = model_run(counter, work, f"count_rqcd_{rqcd:.1f}",
-                         base + [f"+code={found}", f"+tau_r={poles[rqcd]:.6g}",
+                         base + [f"+code={found[rqcd]}", f"+tau_r={poles[rqcd]:.6g}",
                                  f"+arrivals={ARRIVALS}"])
         shares[rqcd] = model_fit.counts(text)
         if set(shares[rqcd]) != {1.0, 2.0}:
             raise BenchError("the model did not count at both 1 and 2 Mcps")
-    printed.append(("count_1m_pct", min(share[1.0] for share in shares.values())))
-    printed.append(("count_2m_pct", min(share[2.0] for share in shares.values())))
+    for rate, name in ((1.0, "1m"), (2.0, "2m")):
+        for rqcd in RQCD:
+            label = f"{rqcd:.1f}".replace(".", "p")
+            printed.append((f"count_{name}_rqcd_{label}_pct", shares[rqcd][rate]))
+        lowest, rqcd = model_fit.lowest_share(shares, rate)
+        printed.append((f"count_{name}_pct", lowest))
+        printed.append((f"count_{name}_worst_rqcd", rqcd))
 
     # counted share over rate, nominal SPAD, for the datasheet
     text = model_run(counter, work, "model",
-                     base + [f"+code={searched['found'][1.0]}", f"+arrivals={SWEEP_ARRIVALS}",
-                             "+sweep"])
+                     base + [f"+code={found[1.0]}", f"+arrivals={SWEEP_ARRIVALS}", "+sweep"])
     if len(model_fit.counts(text)) != 7:
         raise BenchError("the rate sweep did not count at its 7 rates")
 
@@ -317,7 +323,7 @@ def model_figures(root, work, parameters, figures):
     printed.append(("tau_error_pct", model_fit.error_pct(tau_model, figures["tau_transistor"])))
 
     # OUTA residue away from the compensating code, where the search decides
-    errors = []
+    pairs = {}
     for other, transistor in sorted(figures["residues"].items()):
         waveform = work / f"model_residue_{other}.dat"
         model_run(counter, work, f"residue_{other}",
@@ -327,16 +333,51 @@ def model_figures(root, work, parameters, figures):
                                   TRIGGER, RESIDUE_AFTER)
         printed.append((f"residue_code_{other}_transistor_mv", transistor * 1e3))
         printed.append((f"residue_code_{other}_model_mv", model * 1e3))
-        errors.append(model_fit.residue_error_pct(model, transistor))
-    printed.append(("residue_error_pct", max(errors)))
+        pairs[other] = (model, transistor)
+    error, worst = model_fit.largest_residue_error(pairs)
+    printed.append(("residue_error_pct", error))
+    printed.append(("residue_worst_code", worst))
     return printed
 
 
+def yield_figures(root, work, parameters, figures):
+    """The logic's search around the model, with drawn decision offset, noise and reset phase."""
+    searcher = verilate(root, work, "yield_tb",
+                        ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"])
+    text = model_run(searcher, work, "yield",
+                     [f"+parameters={parameters}", f"+trials={YIELD_TRIALS}", f"+seed={SEED}",
+                      *pole_arguments(figures)])
+    searched = model_fit.yield_results(text, YIELD_TRIALS)
+
+    # The sigmas must reach the testbench as measured, to the file's 6 digits.
+    for loaded, given in zip(searched["sigmas"], (figures["offset_sigma"],
+                                                  figures["noise_sigma"])):
+        if abs(loaded - given) > 1e-5 * abs(given):
+            raise BenchError(f"the yield testbench read a sigma of {loaded:g} V, not {given:g} V")
+
+    summary = searched["summary"]
+    printed = [("decision_draws", figures["draws"]),
+               ("offset_sigma_mv", figures["offset_sigma"] * 1e3),
+               ("noise_sigma_mv", figures["noise_sigma"] * 1e3),
+               ("offset_drawn_rms_mv", summary["offset_rms_mv"]),
+               ("yield_pct", summary["yield_pct"]),
+               ("yield_zero_error_worst_pct", summary["zero_error_worst_pct"]),
+               ("yield_cal_time_worst_us", summary["cal_time_worst_us"])]
+    for rqcd in RQCD:
+        label = f"{rqcd:.1f}".replace(".", "p")
+        printed.append((f"yield_rqcd_{label}_pct", searched["shares"][rqcd]))
+    return printed + found_printed(searched["found"])
+
+
+USAGE = "usage: model_bench.py [--yield | --logic]"
+
+
 def main(arguments):
-    logic_only = arguments[1:] == ["--logic"]
-    if arguments[1:] and not logic_only:
-        print("usage: model_bench.py [--logic]", file=sys.stderr)
+    mode = arguments[1:]
+    if mode not in ([], ["--yield"], ["--logic"]):
+        print(USAGE, file=sys.stderr)
         return 2
+    mode = mode[0][2:] if mode else "model"
     root = Path.cwd()
     if not (root / "model/quench.sv").is_file():
         print("model_bench: run from the project root", file=sys.stderr)
@@ -348,31 +389,27 @@ def main(arguments):
         netlist = environment("SIGNOFF_NETLIST")
         work.mkdir(parents=True, exist_ok=True)
 
-        figures = characterise(root, work, header, netlist, full=not logic_only)
+        figures = characterise(root, work, header, netlist,
+                               draws=DECISION_DRAWS if mode == "yield" else 0,
+                               residues=mode == "model")
         code = figures["code"]
         parameters = parameter_file(work, figures)
 
         # The logic bench row takes only the calibration bench around the model.
-        if logic_only:
-            calibration = calibration_run(root, work, parameters, figures["table"][code],
-                                          figures["threshold_pad"])
+        if mode == "logic":
+            calibration = calibration_run(root, work, parameters, figures["table"][code])
             printed = [("failures", calibration["failures"]),
                        ("zero_error_worst_pct", calibration["zero_error_worst_pct"]),
                        ("cal_time_worst_us", calibration["done_time_worst_us"])]
-            for name, value in printed:
-                print(f"{name} = {value:.6g}")
-            return 0
-
-        printed.append(("code", code))
-        printed.append(("threshold_pad_mv", figures["threshold_pad"] * 1e3))
-        printed.append(("tau_transistor_ns", figures["tau_transistor"] * 1e9))
-        printed += model_figures(root, work, parameters, figures)
-
-        calibration = calibration_run(root, work, parameters, figures["table"][code],
-                                      figures["threshold_pad"])
-        printed.append(("logic_failures", calibration["failures"]))
-        printed.append(("logic_zero_error_pct", calibration["zero_error_worst_pct"]))
-        printed.append(("logic_cal_time_us", calibration["done_time_worst_us"]))
+        else:
+            printed = [("code", code),
+                       ("threshold_pad_mv", figures["threshold_pad"] * 1e3),
+                       ("threshold_outa_mv", figures["threshold_outa"] * 1e3),
+                       ("tau_transistor_ns", figures["tau_transistor"] * 1e9)]
+            if mode == "yield":
+                printed += yield_figures(root, work, parameters, figures)
+            else:
+                printed += model_figures(root, work, parameters, figures)
         status = 0
     except (BenchError, model_fit.FitError, waves.WaveError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

@@ -62,17 +62,28 @@ def named_figures(text, group, names):
     return {name: found[name] for name in names}
 
 
-def pad_threshold(text):
-    """Count threshold at the pad: the middle of the last counted and the last missed steps."""
-    lines = [line for line in text.splitlines() if line.split()[:1] == ["threshold"]]
+def _bracket(text, name):
+    """The middle of the last counted and the last missed steps, from a "NAME TRIPPED QUIET"
+    line of the threshold search."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
     if len(lines) != 1:
-        raise FitError("the threshold search printed no single result")
+        raise FitError(f"the threshold search printed no single {name} result")
     tripped, quiet = _numbers(lines[0].split()[1:], 2, lines[0])
     if tripped <= 0 or quiet <= 0:
-        raise FitError("the threshold search never counted or never missed")
+        raise FitError(f"{name}: the threshold search never counted or never missed")
     if quiet >= tripped:
-        raise FitError("the threshold search counted a smaller step than it missed")
+        raise FitError(f"{name}: the threshold search counted a smaller step than it missed")
     return (tripped + quiet) / 2
+
+
+def pad_threshold(text):
+    """Count threshold as a step of the pad."""
+    return _bracket(text, "threshold")
+
+
+def outa_threshold(text):
+    """Count threshold as the OUTA peak over its rest, in the same runs."""
+    return _bracket(text, "threshold_outa")
 
 
 def compensating_code(table):
@@ -181,12 +192,28 @@ def counts(text):
         if fields[:1] != ["count"]:
             continue
         rate, arrivals, pulses = _numbers(fields[1:], 3, line)
-        if arrivals < 1 or pulses < 0:
+        if arrivals < 1 or pulses < 0 or arrivals != int(arrivals) or pulses != int(pulses):
             raise FitError(f"bad count in: {line.strip()}")
+        if pulses > arrivals:
+            raise FitError(f"more pulses than arrivals in: {line.strip()}")
+        if rate in shares:
+            raise FitError(f"rate {rate:g} counted twice")
         shares[rate] = 100 * pulses / arrivals
     if not shares:
         raise FitError("the model printed no count")
     return shares
+
+
+def lowest_share(shares, rate):
+    """The lowest counted share at one rate over RQ CD, from {rqcd: {rate: share}}, and its RQ
+    CD. The lower RQ CD wins a tie."""
+    if not shares:
+        raise FitError("no counts to pick from")
+    missing = [rqcd for rqcd, share in shares.items() if rate not in share]
+    if missing:
+        raise FitError(f"no count at {rate:g} Mcps for RQ CD {missing}")
+    rqcd = min(sorted(shares), key=lambda key: shares[key][rate])
+    return shares[rqcd][rate], rqcd
 
 
 def calibration_results(text, cases):
@@ -255,31 +282,78 @@ def residue_error_pct(model, reference):
     return 100 * abs(model - reference) / abs(reference)
 
 
+def largest_residue_error(residues):
+    """The largest error over codes from {code: (model, transistor)}, and its code. The lower
+    code wins a tie."""
+    if not residues:
+        raise FitError("no residues to compare")
+    errors = {code: residue_error_pct(*pair) for code, pair in residues.items()}
+    code = max(sorted(errors), key=lambda key: errors[key])
+    return errors[code], code
+
+
+def decision_sigmas(texts, draws):
+    """Offset and noise sigma in V, the rms of offset_mv and noise_mv_est over the printed
+    results of every mismatch draw of the decision bench."""
+    if len(texts) != draws:
+        raise FitError(f"{len(texts)} decision draws, not {draws}")
+    figures = [printed_figures(text, ["offset_mv", "noise_mv_est"]) for text in texts]
+    if any(figure["noise_mv_est"] < 0 for figure in figures):
+        raise FitError("a decision draw printed a negative noise")
+    return (rms([figure["offset_mv"] for figure in figures]) * 1e-3,
+            rms([figure["noise_mv_est"] for figure in figures]) * 1e-3)
+
+
+def found_codes(text):
+    """The codes that the yield testbench's search finds without offset or noise, per RQ CD."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["found"]:
+            rqcd, code, error, time = _numbers(fields[1:], 4, line)
+            if code != int(code) or not 0 <= code < CODES:
+                raise FitError(f"bad code in: {line.strip()}")
+            if rqcd in found:
+                raise FitError(f"RQ CD {rqcd:g} found twice")
+            found[rqcd] = int(code)
+    if set(found) != {0.7, 1.0, 1.3}:
+        raise FitError("the yield testbench did not search at RQ CD 0.7, 1.0 and 1.3")
+    return found
+
+
+def loaded_sigmas(text):
+    """The offset and noise sigma in V that the yield testbench read from its parameters."""
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["sigmas"]]
+    if len(lines) != 1:
+        raise FitError("the yield testbench printed no single sigmas line")
+    offset, noise = _numbers(lines[0].split()[1:], 2, lines[0])
+    if offset < 0 or noise < 0:
+        raise FitError(f"negative sigma in: {lines[0].strip()}")
+    return offset, noise
+
+
 def yield_results(text, trials):
     """The yield testbench's summary, its codes found without noise and its trials per RQ CD."""
     summary = {}
-    found = {}
     shares = {}
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[1] == "=":
             summary[fields[0]] = _numbers(fields[2:], 1, line)[0]
-        elif fields[:1] == ["found"]:
-            rqcd, code, error, time = _numbers(fields[1:], 4, line)
-            if code != int(code) or not 0 <= code < CODES:
-                raise FitError(f"bad code in: {line.strip()}")
-            found[rqcd] = int(code)
         elif fields[:1] == ["yield"]:
             rqcd, count, passed, worst = _numbers(fields[1:], 4, line)
             if count != trials or not 0 <= passed <= count:
                 raise FitError(f"bad trial count in: {line.strip()}")
             shares[rqcd] = 100 * passed / count
-    names = ["trials", "yield_pct", "zero_error_worst_pct", "cal_time_worst_us", "failures"]
+    names = ["trials", "yield_pct", "zero_error_worst_pct", "cal_time_worst_us", "failures",
+             "offset_rms_mv"]
     missing = [name for name in names if name not in summary]
     if missing:
         raise FitError(f"the yield testbench printed no {', '.join(missing)}")
-    if set(found) != {0.7, 1.0, 1.3} or set(shares) != {0.7, 1.0, 1.3}:
+    found = found_codes(text)
+    if set(shares) != {0.7, 1.0, 1.3}:
         raise FitError("the yield testbench did not cover RQ CD 0.7, 1.0 and 1.3")
     if summary["trials"] != 3 * trials:
         raise FitError(f"the yield testbench ran {summary['trials']:g} trials, not {3 * trials}")
-    return {"summary": summary, "found": found, "shares": shares}
+    return {"summary": summary, "found": found, "shares": shares,
+            "sigmas": loaded_sigmas(text)}

@@ -253,9 +253,13 @@ module pzcal_tb;
         az_rise_count = 0;
         recording = 1'b1;
 
-        if (code !== 5'b10000 || az !== 1'b0 || cal !== 1'b0 || hyst !== 1'b0 || done !== 1'b0)
+        if (code !== 5'b10000 || az !== 1'b1 || cal !== 1'b0 || hyst !== 1'b0 || done !== 1'b0)
           fail($sformatf("outputs in reset: code %b az %b cal %b hyst %b done %b",
                          code, az, cal, hyst, done));
+        // az is high all through reset, so the reset auto-zero rose before this point.
+        // It is counted from the release.
+        az_rises.push_back($realtime);
+        az_rise_count = 1;
         rst_n = 1'b1;
 
         // Run to done and hold a while
@@ -294,13 +298,12 @@ module pzcal_tb;
     if (az_rises.size() == 0 || az_falls.size() == 0) begin
       fail("no auto-zero after reset");
     end else begin
-      // Two clock edges through the reset synchroniser, then the one that raises az
-      if (az_rises[0] - release_time <= 2 * CLOCK_PERIOD
-          || az_rises[0] - release_time > 3 * CLOCK_PERIOD)
-        fail($sformatf("reset auto-zero starts %.2f ns after release",
-                       az_rises[0] - release_time));
-      if (!near(az_falls[0] - az_rises[0], 2 * CLOCK_PERIOD))
-        fail($sformatf("reset auto-zero lasts %.2f ns", az_falls[0] - az_rises[0]));
+      // Two clock edges through the reset synchroniser, the one that starts the
+      // sequencer, then two cycles of auto-zero
+      if (az_falls[0] - release_time <= 4 * CLOCK_PERIOD
+          || az_falls[0] - release_time > 5 * CLOCK_PERIOD)
+        fail($sformatf("reset auto-zero ends %.2f ns after release",
+                       az_falls[0] - release_time));
     end
 
     // Later auto-zeros come 2.2 to 2.3 us after an avalanche, or 4 us after the last one

@@ -29,3 +29,25 @@ Every figure above comes from runs of commit e35b077 (`signoff sim build/cross.t
 The comparator's headroom misses at ff_hot_low: while counting, its pair device on OUTA (xm1) keeps 48 mV over its vdsat. With VTH at its former 11.3 mV above VCM the same circuit keeps 53.9 mV there (one `headroom` run at ff_hot_low), so the cause is the higher VTH, which unbalances the first stage further at rest and takes vds from the side of the pair that conducts more. This stands on the pending list (`crossings`), because the sign-off corners do not show it. Every other row that the sign-off corners meet is met at the crossings too. The decision noise misses at every crossing as it does at the sign-off corners, and it stands on the pending list.
 
 An earlier run at the crossings found the comparator short of headroom at ff_hot_wcs (-1 mV, the auto-zero pair) and ff_hot_low (32 mV, the counting pair), which the wider loads, the auto-zero pair's body on VDD and the wider second stage mended (`doc/failures.md`).
+
+## The comparator with its decision filter
+
+The comparator changed after these runs: its input pair is neutralised, VTH's 5 pF returns to
+VCM, the auxiliary tail carries 180 uA, a 10 pF decision filter sits across D1 and D2 while CAL
+is high, hysteresis is held off while the auxiliary pair is steered in, and VTH sits 13.6 mV
+above VCM. Its own benches were run again at the crossings on commit ae27c20
+(`signoff sim build/cross.toml headroom az_range stability --corner ... --samples 0`, pzc and
+amp extracted, comparator schematic with its wire estimates, nominal devices).
+
+| Figure | Limit | tt_wcs | tt_bcs | ss_cold_bcs | ff_hot_wcs | ff_hot_low |
+|---|---|---|---|---|---|---|
+| amplifier and auto-zero phase margins (deg) | at least 45 | 71.9, 72.7 | 57.0, 71.6 | 58.6, 71.4 | 69.4, 74.7 | 53.5, 75.1 |
+| comparator headroom (mV) | at least 50 | 89.2 | 73.8 | 52.0 | 69.3 | 47.8 (missed) |
+| auto-zero null, VTH 5 mV either way (mV) | at most 1 | 0.45 | 0.53 | 0.90 | 1.16 (missed) | 0.46 |
+
+At ff_hot_low the pair device on OUTA (xm1) keeps 47.8 mV while counting, as before. At
+ff_hot_wcs the auto-zero loop already leaves 0.88 mV between D1 and D2 with VTH at its level:
+the wcs rppd lifts the hold reference, so the auto-zero stage's output Z sits further from its
+mirror diode and its own offset grows. Both stand on the pending list (`crossings`). The
+threshold, decision and frontend benches were not run at the crossings on this comparator.
+

@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **The amplifier's delay is set by an input kick.** The avalanche step on X lifts the tail, which carried the pair's well. The tail kicked INN through xm1's gate capacitance and n2 through xm2's drain-to-well junction, so OUTA first dipped by 5 to 10 mV and recovered in about 1 ns. Doubling the loop crossover to 180 MHz saved only 0.17 ns. Fixed by putting the pair's well on VDD. In a scratch deck at ss_cold (avalanche 1.0 us after the previous one, code 8, schematic amplifier) the count delay fell from 5.02 to 4.65 ns, and in the sign-off runs with pzc and amp extracted the worst delay fell from 5.81 to 5.17 ns (5.55 to 5.04 ns on the schematic). The body effect lifts the tail, so the pair's least margin over vdsat rose from 56 to 158 mV (ff_hot) and the tail device keeps 182 mV (ss_cold). X now sees the pair's gate-to-well capacitance, which lengthened the fast pole by about 6 %, so CP went from four 2.63 pF units to four 2.44 pF units (fast pole 21.9 to 31.6 ns). The amplifier's phase margin fell from 57.3 to 54.4 deg at ff_hot.
 
-**Noise at the decision of 0.83 to 1.16 mV at 3 sigma, against 0.3 mV** (clean-clone CI run of commit 53fe141). It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs of the tree of commit e9b1a93, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 27 % (ss_cold) to 34 % (ff_hot) of the noise power and the bench mirror that feeds it 5.8 to 6.9 %, both copied 44 times into the tail, and the tail device itself about 8 %. The input pair gives 20 to 24 %, the mirror loads 11 to 13 %, the feedback resistors 6 % and the comparator's own pair 4 to 7 %. The per-device parts add up to 107 to 112 % of the total, so these shares are rough. The same breakdown before the pair moved to its VDD well (tree of commit 3346d28) gave much the same, 39 to 46 % in the tail bias. On that earlier amplifier, a 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, whose remedy in the plan is the capacitance switched onto the preamplifier outputs while CAL is high, so neither is built yet. On the present amplifier, with its pair in the VDD well, the same filter gives 0.76 mV against 0.94 mV at tt, the filter with both comparator holds at 2 pF gives 0.80 mV (the input part rose from 0.24 to 0.26 mV while kT/C fell from 0.078 to 0.062 mV), and a tail made an ideal noiseless source, as a bound, still gives 0.73 mV (`.noise` part of the decision bench on copies of the schematic, `signoff sim` at tt outside CI). The pair, the loads and the comparator alone are therefore 2.4 times over the row in the amplifier's bandwidth, and only a narrower noise bandwidth at the decision can meet it. The three attempts are recorded in `doc/attempts/`. The calibration still holds with the measured noise: on the model, with the noise and offset of four mismatch draws of the decision bench at each corner, 99.97 % (tt) to 100 % (ss_cold, ff_hot) of 3000 trials trim within 35 % (`model` bench of commit 7638d46 at the three corners, `signoff sim` outside CI, pzc and amp extracted). Not fixed.
+**Noise at the decision of 0.83 to 1.16 mV at 3 sigma, against 0.3 mV** (clean-clone CI run of commit 53fe141). It rose from 0.70 to 0.89 mV with the follower output and the 440 uA tail. A per-device `.noise` breakdown at the decision bench's auto-zero operating point (scratch runs of the tree of commit e9b1a93, extracted pzc and amp, noise at the comparator outputs from 1 Hz to 10 GHz) puts most of it in the amplifier's tail current: the 10 uA tail diode takes 27 % (ss_cold) to 34 % (ff_hot) of the noise power and the bench mirror that feeds it 5.8 to 6.9 %, both copied 44 times into the tail, and the tail device itself about 8 %. The input pair gives 20 to 24 %, the mirror loads 11 to 13 %, the feedback resistors 6 % and the comparator's own pair 4 to 7 %. The per-device parts add up to 107 to 112 % of the total, so these shares are rough. The same breakdown before the pair moved to its VDD well (tree of commit 3346d28) gave much the same, 39 to 46 % in the tail bias. On that earlier amplifier, a 52 kOhm rppd and 2.85 pF cap_cmim filter on the tail gate, tried on the schematic at tt, took the estimate from 0.98 to 0.75 mV. That still misses the row, so it was not built. On the present amplifier, with its pair in the VDD well, the same filter gives 0.76 mV against 0.94 mV at tt, the filter with both comparator holds at 2 pF gives 0.80 mV (the input part rose from 0.24 to 0.26 mV while the auto-zero part, then printed as `ktc_mv_est` though it is the loop's amplifier noise frozen on the holds and not kT/C, fell from 0.078 to 0.062 mV), and a tail made an ideal noiseless source, as a bound, still gives 0.73 mV (`.noise` part of the decision bench on copies of the schematic, `signoff sim` at tt outside CI). The pair, the loads and the comparator alone are therefore 2.4 times over the row in the amplifier's bandwidth, and only a narrower noise bandwidth at the decision can meet it. The three attempts are recorded in `doc/attempts/`. The calibration still holds with the measured noise: on the model, with the noise and offset of four mismatch draws of the decision bench at each corner, 99.97 % (tt) to 100 % (ss_cold, ff_hot) of 3000 trials trim within 35 % (`model` bench of commit 7638d46 at the three corners, `signoff sim` outside CI, pzc and amp extracted). Fixed later with the decision filter in the comparator, below.
 
 ## Comparator
 
@@ -62,6 +62,20 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **VTH decoupling gained less than expected.** A 2 pF cap_cmim on VTH cut the kick at the trip from 5.3 to 3.9 mV but gained only about 0.03 ns, not the 0.2 ns estimated.
 
+**Decision filter let most of the noise through.** The first filter, 4 pF across D1 and D2 behind 2u/0.13u switches, took the decision part of the noise only from 0.107 to 0.100 mV at tt, and 10 pF did no better. The spectrum at the comparator outputs stayed flat at about 5 nV/rtHz (referred to OUTA) from 10 to 100 MHz, because the two switches' 2 kOhm in series with the capacitor set a floor at a fifth of the stage's gain. Fixed with 10u switches (about 0.2 kOhm), which gave 0.048 mV (`.noise` part of the `decision` bench at tt, scratch runs outside CI).
+
+**Auto-zero noise over the row on its own.** With the decision part filtered, the noise that auto-zero freezes on the holds, 0.083 mV at 2 pF holds, was the larger part. Halving the auto-zero stage's current to 0.5 uA gave 0.060 mV but let the null at ff_hot grow from 0.12 to 0.76 mV (`az_range` bench), so the stage kept 1 uA and the holds went to 4 pF, which sets the same loop crossover (3.2 to 4.2 MHz) and also divides what a control line couples onto one hold.
+
+**Decision budget lost at ff_hot.** With the decision filter and the 1 fF estimate from CAL onto hold A, the residual after auto-zero at ff_hot moved by about -0.2 mV and reached -0.49 mV at 3 sigma, against the project's 0.35 mV (`decision` bench, 20 samples). A nominal run without the filter moved it by +0.12 mV and one without the coupling by +0.08 mV. The filter lags OUTA by some 60 ns, and the bench's network at code 8 leaves a steep tail at ff_hot, whose slope over the lag reads as offset. A 4 pF filter with 4 pF holds gave -0.44 mV but 0.29 mV of noise at ff_hot. 8 pF holds gave a mean of 0.00 mV at ff_hot but +0.28 mV at ss_cold, where the stage's 1 uA slews them too slowly to follow the bench's 10 mV step in 500 ns, and on a 2 uA stage they gave -0.10 mV at ff_hot again with 0.29 mV of noise. The comparator keeps the 10 pF filter and 4 pF holds, which meet the noise row with most margin, and the budget row stands on the pending list. Not fixed.
+
+**Headroom lost with the larger auxiliary tail.** Doubling the auxiliary tail to 240 uA on the same pair lifted SA, and xmatail kept only 43.8 mV at ss_cold. A pair of twice the width then left xmb 28 mV at ff_hot, because the steering switches' Vsg rose with the current, and with those doubled too the auto-zero stage's tail kept 47.6 mV at ss_cold, since the extra current lifts D in auto-zero. Fixed with 180 uA on a pair and switches scaled by 1.5, which keeps 52 mV at ss_cold (xmzt, auto-zero) and still nulls with VTH 5 mV either way (`headroom` and `az_range` benches, scratch runs outside CI).
+
+**Neutralising the VTH kick gained little delay.** The pair's gate-drain capacitance pulled VTH up by up to 2.5 mV during the worst avalanche at ss_cold. Cross-coupled 175 fF capacitors from each drain to the opposite gate, with VTH's 5 pF returned to VCM, cut that to about 1 mV and brought the crossing 1.2 ns earlier, but the comparator then spent most of it, because OUTA pauses about 1 mV past VTH. The delay went from 5.60 to 5.46 ns. Neutralising only the VTH side, or 15 pF on VTH instead, gave 5.58 ns. The three runs are recorded in `doc/attempts/`. Not fixed.
+
+
+**First decision after reset wrong at ff_hot.** In the clean-clone CI run of commit e4c2688, four of the five `calibrate` samples at ff_hot and RQ CD 0.7 ended at code 16, 22.6 to 23.4 % off the pad pole, against 3.6 % for the fifth and code 11 from the model. The first decision kept the MSB with OUTA 1.0 mV below its stored level. A rerun of sample 1 with waveforms showed why: the logic held AZ low in reset, so the holds started at their floating operating point, both at 0.52 V, while the null needs hold A about 65 mV above hold B at the reference. The 4 pF holds on the auto-zero stage's 1 uA slewed only to 111 mV in the 200 ns reset auto-zero and to 65 mV by the end of the 500 ns one before the first decision, where D1 - D2 still sat 25 mV from balance, about 1.1 mV at OUTA. Fixed in the logic: `pzcal` holds AZ high all through reset, so the holds settle while reset is held, and the reset auto-zero still ends two cycles after the sequencer starts. The same five samples then gave 1.4 to 3.6 % (`signoff sim ... calibrate --corner ff_hot --samples 5 --at rqcd=0.7`, pzc and amp extracted, outside CI), and in the clean-clone CI run of commit e9c33d6 all ten ff_hot samples gave 0.7 to 5.0 %. The holds slewed at about 0.13 mV/ns, so the datasheet asks for reset to be held at least 10 us after the supply and bias are up, enough to reach the null from either rail.
+
+**OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit e9c33d6 (pzc and amp extracted), OUT toggled every 11 to 22 ns for the last 160 to 230 ns of four of the five auto-zeros at ff_hot, and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains the toggling, for example the output's current through the bond wires onto the chip's ground, against which OUTA and VTH are compared, has not been isolated. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it.
 
 ## Compensation network
 
@@ -137,6 +151,8 @@ From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided 
 
 **The decision bench's step bracket was too narrow for the tails.** At code 8 the avalanche's own tail at the sample is -1.3 mV (ss_cold) to +2.2 mV (ff_hot), so a +-3 mV bracket of the step left too little room for the mismatch samples. The bracket is +-5 mV, bisected in 9 steps to 20 uV.
 
+**An operating point that depended on the draw.** On other seeds than the project's, one ss_cold draw in 20 and one in 60 of the `threshold` bench needed source stepping, and one lost its value with 'Timestep too small; trouble with node vcm' (design review E13). The bench auto-zeroed with HYST high, and with OUT high the hysteresis source closed a positive loop through the auto-zero stage, so draws whose offset fell inside the hysteresis window had two operating points. Nodesets for the comparator and amplifier did not help. Fixed at the cause: the bench holds HYST low during its start-up auto-zero as the logic does, and the comparator holds hysteresis off while its auxiliary pair is steered in. The runs are in `doc/operating_point.md`, and `make op-seeds` repeats the seed that failed.
+
 ## Model
 
 **The comparator ramp in the model bench read a false trip at ff_hot**, a rising trip below VTH. Large amplifier steps kicked the shared VTH through the gates of the load comparator. The ramp comparator got references of its own.
@@ -152,6 +168,10 @@ From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided 
 **The calibration testbench counted pzcal's first CAL transition at reset as a decision.** Checks run only between reset release and `done`.
 
 **Parameters fell back to defaults.** A parameter file with `gian 5.0` printed a warning and ran on the default gain, and a missing line kept its default, so a renamed key in the model bench would have given a model that no longer comes from block simulations. The calibration testbench also counted edges against a default 15 mV threshold. Fixed: an unknown, repeated or missing parameter is an error and the model exits non-zero, every testbench sets the threshold from the threshold shot, and `tests/test_model.py` holds the three cases.
+
+**The counting rows moved the comparator's threshold with the code.** The model took the pad threshold measured at the compensating code and derived the comparator threshold from it at each trimmed code, through that code's fast-path gain. The comparator trips on VTH at OUTA, which does not depend on the code, so at ss_cold the model's threshold ran from 9.7 mV at code 0 to 19.5 mV at code 7 against the 15.2 mV measured, and the counting rows and their worst RQ CD were wrong (design review E7). Fixed: the model holds the OUTA threshold of the block run at every code, and the README's account of the 2 Mcps stretch miss was written again from the new runs.
+
+**The yield took its sigmas from four draws.** A sigma from four samples lies between 0.60 and 2.87 times the true one at 95 % confidence, so the yield could not tell a pass from a miss (design review E8). Fixed: the `yield` bench draws the decision bench 20 times at its corner, the decision row's own count. Those draws take most of its time, so the model bench was split into `model` (block runs, counting, decay and residue) and `yield`, and the counting fault is aimed at `model`.
 
 ## Logic
 

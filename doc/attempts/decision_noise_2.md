@@ -24,3 +24,7 @@ Each run was the `.noise` part of `benches/decision.sp` on a copy of the schemat
 still give 0.73 mV, 2.4 times the 0.3 mV of the row. Meeting it needs the noise bandwidth at the
 decision cut about six times, which the capacitance switched onto the preamplifier outputs
 while CAL is high would do. That is not built.
+
+The column `ktc_mv_est` is the figure's name at the time. It is the amplifier and comparator
+noise that auto-zero freezes on the holds, not kT/C (kT/C on the holds is about 9 uV at OUTA),
+and the decision bench now prints it as `az_noise_mv_est`.

@@ -19,3 +19,7 @@ capacitors of the comparator's auto-zero stage doubled, to cut the kT/C part. Th
 The run was the `.noise` part of `benches/decision.sp` on a copy of the schematics, through
 `signoff sim` at tt outside CI. kT/C fell as expected, but the input part rose, so the total is
 worse than with the filter alone. The larger holds were not kept.
+
+The column `ktc_mv_est` is the figure's name at the time. It is the amplifier and comparator
+noise that auto-zero freezes on the holds, not kT/C (kT/C on the holds is about 9 uV at OUTA),
+and the decision bench now prints it as `az_noise_mv_est`.
