@@ -248,7 +248,7 @@ Findings D6 to D8 came from a reading of the logic, its benches and the model on
 
 Findings E1 to E13 came from a review of the comparator on commit c9b6abf: its netlists, the
 frontend waveforms of a clean-clone CI run, and short single-corner runs of the comparator.
-E14 came from the clean-clone CI run of commit e4c2688. The comparator is still on its schematic, so each fix is shown with the wire estimates that
+E14 came from an earlier clean-clone CI run, before its fix (that commit is not in the history). The comparator is still on its schematic, so each fix is shown with the wire estimates that
 its layout is expected to add. Figures of the present design come from the clean-clone CI run
 that the README's results table names; figures of earlier states come from the review or from
 scratch runs outside CI, which ``doc/failures.md`` names.
@@ -299,8 +299,9 @@ scratch runs outside CI, which ``doc/failures.md`` names.
      - serious
      - Not fixed. With VTH at 13.6 mV the bounds are 68.3 to 128.0 mV over the corners, a
        span of 59.7 mV against the 56 mV that the 72 to 128 mV aim allows, so VTH alone
-       cannot centre it. The replica is in the drawn ``amp_ota``, and the larger comparator
-       loads buy about 1.5 mV at each end for 0.3 ns at ss_cold.
+       cannot centre it. The replica is in the drawn ``amp_ota``. Three attempts on the
+       comparator are recorded in ``doc/attempts/threshold_*.md`` (loads of four and of two
+       times the area, a 1 mA first stage); none reached the aim or was kept.
      - ``threshold`` row; ``threshold_margin`` on the pending list
    * - E5
      - The decision budget was met by 3 uV at ff_hot, where the CAL gain is lowest.
@@ -376,7 +377,7 @@ scratch runs outside CI, which ``doc/failures.md`` names.
      - ``make op-seeds`` (seed 1, 60 samples at ss_cold, recorded in
        ``doc/operating_point.md``)
    * - E14
-     - Found in the clean-clone CI run of commit e4c2688: at ff_hot the first decision after
+     - Found in an earlier clean-clone CI run, before the fix: at ff_hot the first decision after
        reset kept the MSB with OUTA 1 mV under its stored level, and four of five
        ``calibrate`` samples at RQ CD 0.7 ended 23 % off. The holds started at their
        floating level, and the 4 pF holds on 1 uA had not reached their null in the 700 ns

@@ -45,17 +45,14 @@ references and the SPAD on the board ground.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit e9c33d6 on 2026-12-24 (`.ci/run`
-with an empty HOME, 37.7 min on 8 cores, exit 0), read from the `report.json` and
-`spec/values.csv` of `signoff run signoff/quench.toml` there. pzc, amp_ota and amp_feedback are
-simulated from their extracted layouts (Magic, capacitance only) in every bench. The comparator,
-decoupling, injector, bias and standard cells are simulated from their schematics, the
-comparator with estimated wires on D1, D2 and its holds, and the wires between the blocks (PAD,
-X, INN, the amplifier output, OUTA and the bias lines) are estimates too. The worst corner is
-given, with mismatch where the row asks for it. Later commits change only documents, the pending
-list, a fault's header and the time limits of the `model` and `logic` benches, and the
-clean-clone CI runs of commits 70572f3 (43.1 min) and f5ab859 (43.8 min), both exit 0, gave the
-same figures.
+The figures below come from the clean-clone CI run of commit a9d8d07 on 2026-12-24 (`.ci/run`
+with an empty HOME, 59.0 min on 8 cores beside eight other ngspice processes at low priority,
+exit 0), read from the `report.json` and `spec/values.csv` of `signoff run signoff/quench.toml`
+there. pzc, amp_ota and amp_feedback are simulated from their extracted layouts (Magic,
+capacitance only) in every bench. The comparator, decoupling, injector, bias and standard cells
+are simulated from their schematics, the comparator with estimated wires on D1, D2 and its holds,
+and the wires between the blocks (PAD, X, INN, the amplifier output, OUTA and the bias lines) are
+estimates too. The worst corner is given, with mismatch where the row asks for it.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -112,7 +109,8 @@ which CI prints:
   room that the comparator's layout needs (3-sigma bounds within 72 to 128 mV, at most
   4.8 ns). The timing aim needs a threshold that follows the code, not built yet: at ss_cold
   the trimmed code attenuates the edge about 26 times, so OUTA rises slowly through VTH.
-  The three timing attempts are in `doc/attempts/`.
+  The three timing attempts and three threshold attempts are in `doc/attempts/`; none reached
+  its aim.
 - `pair_margin`: the 200 ns pair is counted at every corner, but at ss_cold its second
   avalanche peaks only 1.49 mV over VTH at OUTA, less than two sigmas of the offset there,
   for the same reason as the timing.
@@ -126,8 +124,8 @@ which CI prints:
 The `headroom` row probes the comparator's first stage and auto-zero stage only. The drawn
 amplifier's extracted devices have no names, so CI does not check the amplifier. A copy of the
 `headroom` bench that probes the amplifier's eleven devices instead, run on the schematic at the
-three corners in the counting state after its 200 ns of auto-zero (commit d9ba4eb, `signoff sim
---schematic`, outside CI), gave at least 90 mV over vdsat: the mirror loads 90 mV at ff_hot, the
+three corners in the counting state after its 200 ns of auto-zero (commit a9d8d07, `signoff sim
+--schematic` with the copy in a configuration under `build/`, outside CI), gave at least 90 mV over vdsat: the mirror loads 90 mV at ff_hot, the
 pair 158 mV at ff_hot and the tail 182 mV at ss_cold.
 
 The stretch rows are missed at ss_cold. The 100 ns pair gives one pulse there, since its second
@@ -138,10 +136,11 @@ ss_cold in the CI run above), so with the comparator's fixed threshold at OUTA a
 times as large to count, and arrivals on a pad that has not recovered from the one before are
 lost.
 
-The CI run above took 37.7 minutes on 8 cores, and those of 70572f3 and f5ab859 43.1 and 43.8
-minutes, against an aim of about 30. The first run's simulations took 250 CPU-minutes, most of them in the
-specification's samples (20 at each corner for the decision and threshold rows, 5 at two RQ CD
-for calibration) and the yield's 20 decision draws at each corner.
+The CI run above took 59.0 minutes on 8 cores, with eight other ngspice processes (the
+threshold attempts of `doc/attempts/threshold_*.md`, at low priority) beside it, so it does not
+measure the time on a quiet machine; the aim is about 30 minutes. Most of its simulation time is
+in the specification's samples (20 at each corner for the decision and threshold rows, 5 at two
+RQ CD for calibration) and the yield's 20 decision draws at each corner.
 
 How the design got here, with the runs behind each change, is in `doc/failures.md`, and the
 findings of the design reviews with the test that covers each are in `doc/design_review.rst`.

@@ -35,9 +35,10 @@ An earlier run at the crossings found the comparator short of headroom at ff_hot
 The comparator changed after these runs: its input pair is neutralised, VTH's 5 pF returns to
 VCM, the auxiliary tail carries 180 uA, a 10 pF decision filter sits across D1 and D2 while CAL
 is high, hysteresis is held off while the auxiliary pair is steered in, and VTH sits 13.6 mV
-above VCM. Its own benches were run again at the crossings on commit ae27c20
-(`signoff sim build/cross.toml headroom az_range stability --corner ... --samples 0`, pzc and
-amp extracted, comparator schematic with its wire estimates, nominal devices).
+above VCM. Its own benches were run again at the crossings on commit a9d8d07
+(`signoff sim build/cross.toml headroom az_range stability --corner ... --samples 0`, where
+`build/cross.toml` is `signoff/quench.toml` with the five corners above added; pzc and amp
+extracted, comparator schematic with its wire estimates, nominal devices).
 
 | Figure | Limit | tt_wcs | tt_bcs | ss_cold_bcs | ff_hot_wcs | ff_hot_low |
 |---|---|---|---|---|---|---|

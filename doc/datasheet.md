@@ -90,8 +90,8 @@ ff_hot (ff, 1.32 V, 85 C, best-case passives).
 ## Operation
 
 The comparator is auto-zeroed all through reset. Its holds start anywhere at power-up, and the
-auto-zero stage slews them at about 0.13 mV/ns (ff_hot, one `calibrate` run of commit e4c2688's
-logic with waveforms, pzc and amp extracted, outside CI), so reset must last at least 10 us
+auto-zero stage slews them at about 0.13 mV/ns (ff_hot, one `calibrate` run with waveforms, pzc and amp extracted, outside CI, on an
+earlier commit that is not in the history, whose logic and comparator are those of a9d8d07), so reset must last at least 10 us
 after VDD and IBIAS are up. That figure is derived from the slew rate for a start at either
 rail; the benches hold reset for 0.2 to 3.2 us with the holds starting at their floating
 operating point (0.52 V in that ff_hot run), and no bench starts them at a rail. After reset
@@ -115,7 +115,7 @@ analog chain without counting, and the pair figures below use them.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit e9c33d6 on 2026-12-24 (`.ci/run` with an
+The figures come from the clean-clone CI run of commit a9d8d07 on 2026-12-24 (`.ci/run` with an
 empty HOME, exit 0), read from `build/signoff/quench/spec/values.csv` and the run folders of
 `signoff run signoff/quench.toml` there. Typ is the tt corner. Min and Max are the least and
 greatest over the three sign-off corners, with mismatch where the condition names samples.
@@ -186,7 +186,7 @@ off the pad pole (ss_cold).
 ## Typical curves
 
 Every curve is drawn by a script in `tools/` from what a bench wrote in its run folder of the
-clean-clone CI run of commit e9c33d6 (`build/signoff/quench/` of that run, pzc and amp
+clean-clone CI run of commit a9d8d07 (`build/signoff/quench/` of that run, pzc and amp
 extracted). `make datasheet` draws them all again from the sign-off run in
 `build/signoff/quench/`, so `make signoff` must run first. The footer of each picture names the
 script and the folder that it read.

@@ -73,9 +73,9 @@ Each entry is a failure met while designing, with its cause and the fix that the
 **Neutralising the VTH kick gained little delay.** The pair's gate-drain capacitance pulled VTH up by up to 2.5 mV during the worst avalanche at ss_cold. Cross-coupled 175 fF capacitors from each drain to the opposite gate, with VTH's 5 pF returned to VCM, cut that to about 1 mV and brought the crossing 1.2 ns earlier, but the comparator then spent most of it, because OUTA pauses about 1 mV past VTH. The delay went from 5.60 to 5.46 ns. Neutralising only the VTH side, or 15 pF on VTH instead, gave 5.58 ns. The three runs are recorded in `doc/attempts/`. Not fixed.
 
 
-**First decision after reset wrong at ff_hot.** In the clean-clone CI run of commit e4c2688, four of the five `calibrate` samples at ff_hot and RQ CD 0.7 ended at code 16, 22.6 to 23.4 % off the pad pole, against 3.6 % for the fifth and code 11 from the model. The first decision kept the MSB with OUTA 1.0 mV below its stored level. A rerun of sample 1 with waveforms showed why: the logic held AZ low in reset, so the holds started at their floating operating point, both at 0.52 V, while the null needs hold A about 65 mV above hold B at the reference. The 4 pF holds on the auto-zero stage's 1 uA slewed only to 111 mV in the 200 ns reset auto-zero and to 65 mV by the end of the 500 ns one before the first decision, where D1 - D2 still sat 25 mV from balance, about 1.1 mV at OUTA. Fixed in the logic: `pzcal` holds AZ high all through reset, so the holds settle while reset is held, and the reset auto-zero still ends two cycles after the sequencer starts. The same five samples then gave 1.4 to 3.6 % (`signoff sim ... calibrate --corner ff_hot --samples 5 --at rqcd=0.7`, pzc and amp extracted, outside CI), and in the clean-clone CI run of commit e9c33d6 all ten ff_hot samples gave 0.7 to 5.0 %. The holds slewed at about 0.13 mV/ns, so the datasheet asks for reset to be held at least 10 us after the supply and bias are up, enough to reach the null from either rail.
+**First decision after reset wrong at ff_hot.** In an earlier clean-clone CI run, before this fix (its commit is not in the history), four of the five `calibrate` samples at ff_hot and RQ CD 0.7 ended at code 16, 22.6 to 23.4 % off the pad pole, against 3.6 % for the fifth and code 11 from the model. The first decision kept the MSB with OUTA 1.0 mV below its stored level. A rerun of sample 1 with waveforms showed why: the logic held AZ low in reset, so the holds started at their floating operating point, both at 0.52 V, while the null needs hold A about 65 mV above hold B at the reference. The 4 pF holds on the auto-zero stage's 1 uA slewed only to 111 mV in the 200 ns reset auto-zero and to 65 mV by the end of the 500 ns one before the first decision, where D1 - D2 still sat 25 mV from balance, about 1.1 mV at OUTA. Fixed in the logic: `pzcal` holds AZ high all through reset, so the holds settle while reset is held, and the reset auto-zero still ends two cycles after the sequencer starts. The same five samples then gave 1.4 to 3.6 % (`signoff sim ... calibrate --corner ff_hot --samples 5 --at rqcd=0.7`, pzc and amp extracted, outside CI), and in the clean-clone CI run of commit a9d8d07 all ten ff_hot samples gave 0.7 to 5.0 %. The holds slewed at about 0.13 mV/ns, so the datasheet asks for reset to be held at least 10 us after the supply and bias are up, enough to reach the null from either rail.
 
-**OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit e9c33d6 (pzc and amp extracted), OUT toggled every 11 to 22 ns for the last 160 to 230 ns of four of the five auto-zeros at ff_hot, and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains the toggling, for example the output's current through the bond wires onto the chip's ground, against which OUTA and VTH are compared, has not been isolated. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it.
+**OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit a9d8d07 (pzc and amp extracted), OUT rose 11 to 20 times, each within 30 ns of the one before, in five bursts of 130 to 220 ns during the calibration at ff_hot, ending at 6.0, 9.1, 12.0, 15.0 and 18.0 us (rising edges read from the bench's waveform table; an earlier run of the same design placed them at the ends of the auto-zeros), and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains the toggling, for example the output's current through the bond wires onto the chip's ground, against which OUTA and VTH are compared, has not been isolated. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it.
 
 ## Compensation network
 

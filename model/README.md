@@ -69,7 +69,7 @@ Three benches of `signoff/quench.toml` run `tools/model_bench.py` from the proje
 signoff sim signoff/quench.toml model --corner ss_cold -j 2
 ```
 
-They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). Each bench runs at most two ngspice processes at once, and the model runs follow one at a time. In the clean-clone CI run of commit e9c33d6, beside the other benches on 8 cores, `model` took up to 4.5 minutes per corner, `logic` 4.1 minutes and `yield` up to 13.5 minutes, most of it in the 20 decision draws, which take about a minute each there. The `minutes` of `model` and `logic` are three times those figures, and that of `yield` about 3.1 times.
+They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). Each bench runs at most two ngspice processes at once, and the model runs follow one at a time. In an earlier clean-clone CI run of the same design (its commit is not in the history), beside the other benches on 8 cores, `model` took up to 4.5 minutes per corner, `logic` 4.1 minutes and `yield` up to 13.5 minutes, most of it in the 20 decision draws, which take about a minute each there. The `minutes` of `model` and `logic` are three times those figures, and that of `yield` about 3.1 times.
 
 The `model` bench prints:
 
