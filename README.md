@@ -125,7 +125,8 @@ The `headroom` row probes the comparator's first stage and auto-zero stage only.
 amplifier's extracted devices have no names, so CI does not check the amplifier. A copy of the
 `headroom` bench that probes the amplifier's eleven devices instead, run on the schematic at the
 three corners in the counting state after its 200 ns of auto-zero (commit a9d8d07, `signoff sim
---schematic` with the copy in a configuration under `build/`, outside CI), gave at least 90 mV over vdsat: the mirror loads 90 mV at ff_hot, the
+--schematic` with the copy in a configuration under `build/`, outside CI), gave at least 90 mV
+over vdsat: the mirror loads 90 mV at ff_hot, the
 pair 158 mV at ff_hot and the tail 182 mV at ss_cold.
 
 The stretch rows are missed at ss_cold. The 100 ns pair gives one pulse there, since its second
@@ -138,7 +139,9 @@ lost.
 
 The CI run above took 59.0 minutes on 8 cores, with eight other ngspice processes (the
 threshold attempts of `doc/attempts/threshold_*.md`, at low priority) beside it, so it does not
-measure the time on a quiet machine; the aim is about 30 minutes. Most of its simulation time is
+measure the time on a quiet machine. The clean-clone CI run of commit f443b59, which changes
+only documents after a9d8d07, took 47.1 minutes on the same 8 cores with nothing beside it
+(empty HOME, exit 0) and gave the same values in every row; the aim is about 30 minutes. Most of its simulation time is
 in the specification's samples (20 at each corner for the decision and threshold rows, 5 at two
 RQ CD for calibration) and the yield's 20 decision draws at each corner.
 

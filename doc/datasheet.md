@@ -90,8 +90,10 @@ ff_hot (ff, 1.32 V, 85 C, best-case passives).
 ## Operation
 
 The comparator is auto-zeroed all through reset. Its holds start anywhere at power-up, and the
-auto-zero stage slews them at about 0.13 mV/ns (ff_hot, one `calibrate` run with waveforms, pzc and amp extracted, outside CI, on an
-earlier commit that is not in the history, whose logic and comparator are those of a9d8d07), so reset must last at least 10 us
+auto-zero stage slews them at about 0.13 mV/ns (ff_hot, one `calibrate` run with waveforms,
+pzc and amp extracted, outside CI, on an earlier commit that is not in the history, whose
+comparator is that of a9d8d07 and whose logic still held auto-zero low in reset), so reset
+must last at least 10 us
 after VDD and IBIAS are up. That figure is derived from the slew rate for a start at either
 rail; the benches hold reset for 0.2 to 3.2 us with the holds starting at their floating
 operating point (0.52 V in that ff_hot run), and no bench starts them at a rail. After reset

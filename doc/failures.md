@@ -77,6 +77,8 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit a9d8d07 (pzc and amp extracted), OUT rose 11 to 20 times, each within 30 ns of the one before, in five bursts of 130 to 220 ns during the calibration at ff_hot, ending at 6.0, 9.1, 12.0, 15.0 and 18.0 us (rising edges read from the bench's waveform table; an earlier run of the same design placed them at the ends of the auto-zeros), and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains the toggling, for example the output's current through the bond wires onto the chip's ground, against which OUTA and VTH are compared, has not been isolated. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it.
 
+**Auto-zero range lost with a 1 mA first stage.** A threshold attempt raised the comparator's first-stage tail from 700 uA to 1 mA, with loads of four times the area, so that the offsets behind the pair are divided by more gm. The auto-zero loop then left D1 - D2 at 12.4 mV with VTH 5 mV off its level at ss_cold (`az_range`, limit 1 mV): the 180 uA auxiliary tail covers a smaller input-referred offset against the larger first stage. The threshold bounds did not move beyond their sampling error either, so the change was not kept (`doc/attempts/threshold_3.md`). A larger first stage needs the auxiliary tail scaled with it, and the present 180 uA tail already leaves the auto-zero stage only 52.1 mV over its vdsat at ss_cold (`headroom_margin`); a larger one was not run.
+
 ## Compensation network
 
 **The fast pole moved 12 % with code.** Off bits' bottom plates went to VSS, so X lost up to 1.4 pF between code 31 and code 0, and the pole spanned 20.7 to 33.9 ns. Fixed with a twin capacitor per bit from its bottom plate to X, shorted when the bit is on. The extracted pole now moves by 0.3 to 0.5 % over code.
