@@ -87,10 +87,14 @@ while $searching
       * A run that counts stops 20 ns after OUT is high and the avalanche is quenched,
       * because the pad peaks about 1 ns after the quench and nothing later changes the
       * figures. A quiet run goes on to 400 ns. delete drops the saves as well.
+      * The step may grow to 0.25 ns (tran's own cap is its 0.1 ns output step). On four
+      * ss_cold draws it moved the figure by at most 0.33 mV, within the search's
+      * resolution, at 0.6 times the run time; a 0.5 ns cap moved it by 2.4 mV
+      * (doc/step_caps.md).
       delete all
       save pad out vdd xspad.hold xcore.outa
       stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
-      tran 0.1n 400n
+      tran 0.1n 400n 0 0.25n
       let last_time = time[length(time) - 1]
       if last_time < 400n
         delete all

@@ -41,7 +41,8 @@ if gain_low > 0
 end
 destroy all
 
-tran 0.1n 2.2u
+* The step may grow to 0.25 ns, as in benches/threshold.sp (doc/step_caps.md).
+tran 0.1n 2.2u 0 0.25n
 
 * Pole from the 10 to 90 % rise of the small step, with the load comparator counting. An AC
 * analysis would see the comparator in auto-zero, the only state in which its operating point

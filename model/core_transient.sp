@@ -10,15 +10,16 @@ save pad out trigger vth xcore.outa
 * at tt, so the run stops at 300 ns if OUTA is back under 10 % of its peak by then.
 * The stop adds a time point at 300 ns, so a run that must go on is made again in
 * full to 1.2 us rather than resumed. delete drops the saves as well.
+* The step may grow to 0.25 ns, as in benches/threshold.sp (doc/step_caps.md).
 stop when time > 300n
-tran 0.1n 1.2u
+tran 0.1n 1.2u 0 0.25n
 let outa = v(xcore.outa)
 let outa_rest = outa[0]
 if outa[length(outa) - 1] - outa_rest > 0.1 * (vecmax(outa) - outa_rest)
   destroy all
   delete all
   save pad out trigger vth xcore.outa
-  tran 0.1n 1.2u
+  tran 0.1n 1.2u 0 0.25n
 end
 set wr_singlescale
 set wr_vecnames
@@ -43,7 +44,7 @@ repeat 8
   delete all
   save pad out vdd xspad.hold xcore.outa
   stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
-  tran 0.1n 300n
+  tran 0.1n 300n 0 0.25n
   let last_time = time[length(time) - 1]
   if last_time < 300n
     delete all

@@ -50,7 +50,7 @@ Analog core (`ip/core.spice`, subcircuit `core`):
 | CAL | input | digital, VDD | Low: OUTA is compared with VTH (counting). High: OUTA is compared with the baseline stored during AZ. |
 | HYST | input | digital, VDD | Turns on hysteresis on the falling trip point. The rising (counting) trip point does not move. |
 | T0, T1 | input | digital, VDD | Test charges. A rising edge steps the pad up through one 0.25 pF unit each. |
-| OUT | output | digital, VDD | Comparator output, one pulse per avalanche while counting. It is valid only while AZ and CAL are low, which with `pzcal` means once done is high. Before that it also pulses at auto-zero starts and during CAL decisions (at tt and ss_cold, 110 to 180 ns at auto-zero starts and 260 to 460 ns around CAL decisions and the reset auto-zero). At ff_hot it is high for about 1 us in reset, and in four of the five auto-zeros it toggles every 11 to 22 ns for their last 160 to 230 ns, while the output stage rests on its trip point with hysteresis off (`frontend` bench of the CI run below, extracted). |
+| OUT | output | digital, VDD | Comparator output, one pulse per avalanche while counting. It is valid only while AZ and CAL are low, which with `pzcal` means once done is high. Before that it also pulses at auto-zero starts and during CAL decisions (at tt and ss_cold, 110 to 180 ns at auto-zero starts and 260 to 460 ns around CAL decisions and the reset auto-zero). At ff_hot it is high for about 1 us in reset, and in four of the five auto-zeros it toggles every 11 to 22 ns for their last 160 to 230 ns, while the output stage rests on its trip point with hysteresis off and the output's own switching current through the bond wires moves the first stage (`frontend` bench of the CI run below, extracted; the cause in doc/failures.md). |
 | VDD | supply | 1.08 to 1.32 V | Core supply. |
 | VSS | supply | 0 V | Ground. |
 
