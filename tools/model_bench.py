@@ -165,9 +165,10 @@ def residue_codes(code):
     return sorted({max(0, code - RESIDUE_CODES), min(model_fit.CODES - 1, code + RESIDUE_CODES)})
 
 
-def characterise(root, work, header, netlist, draws=0, residues=False):
+def characterise(root, work, header, netlist, draws=0, residues=False, workers=2):
     """Block simulations at this corner, reduced to the model's parameters, with a number of
-    decision draws for the sigmas and optionally the residue runs."""
+    decision draws for the sigmas and optionally the residue runs, a number of ngspice runs
+    at a time."""
     cells = standard_cells(header)
     common = [header, netlist, cells, root / "ip/amp.spice"]
     core = common + [root / "ip/core.spice", root / "bench/spad.spice",
@@ -177,9 +178,9 @@ def characterise(root, work, header, netlist, draws=0, residues=False):
     amplifier_deck = write_deck(root / "model/amplifier.sp", work,
                                 common + [root / "bench/sources.spice"])
 
-    # Two ngspice runs at a time. The core runs wait for the code from the sweep and go
-    # ahead of the decision draws, which need no code.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # The core runs wait for the code from the sweep and go ahead of the decision draws,
+    # which need no code.
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         network_job = pool.submit(ngspice, network_deck)
         amplifier_job = pool.submit(ngspice, amplifier_deck)
         table = model_fit.network_table(network_job.result())
@@ -274,28 +275,49 @@ def found_printed(found):
     return [(f"found_code_rqcd_{rqcd:.1f}".replace(".", "p"), found[rqcd]) for rqcd in RQCD]
 
 
-def model_figures(root, work, parameters, figures):
-    """Counts at the codes that the logic finds, the decay and the residues."""
+SEARCHER = ("yield_tb", ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"])
+COUNTER = ("quench_tb", ["model/quench.sv", "model/quench_tb.sv"])
+
+
+def model_figures(root, work, parameters, figures, binaries):
+    """Counts at the codes that the logic finds, the decay and the residues, on the built
+    testbenches, two model runs at a time."""
     code = figures["code"]
     poles = pad_poles(figures["table"][code])
 
-    searcher = verilate(root, work, "yield_tb",
-                        ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"])
     found = model_fit.found_codes(model_run(
-        searcher, work, "search",
+        binaries["yield_tb"], work, "search",
         [f"+parameters={parameters}", "+trials=0", *pole_arguments(figures)]))
     printed = found_printed(found)
 
-    counter = verilate(root, work, "quench_tb", ["model/quench.sv", "model/quench_tb.sv"])
+    counter = binaries["quench_tb"]
     base = [f"+parameters={parameters}", f"+seed={SEED}"]
+    pool = ThreadPoolExecutor(max_workers=2)
 
-    # counting at the codes that the logic finds, at every RQ CD
+    # counting at the codes that the logic finds, at every RQ CD, and the rate sweep
+    count_jobs = {rqcd: pool.submit(model_run, counter, work, f"count_rqcd_{rqcd:.1f}",
+                                    base + [f"+code={found[rqcd]}", f"+tau_r={poles[rqcd]:.6g}",
+                                            f"+arrivals={ARRIVALS}"])
+                  for rqcd in RQCD}
+    sweep_job = pool.submit(model_run, counter, work, "model",
+                            base + [f"+code={found[1.0]}", f"+arrivals={SWEEP_ARRIVALS}", "+sweep"])
+    waveform = work / "model_avalanche.dat"
+    avalanche_job = pool.submit(model_run, counter, work, "avalanche",
+                                base + [f"+code={code}", f"+waveform={waveform}", "+no_counts"])
+    residue_jobs = {other: pool.submit(model_run, counter, work, f"residue_{other}",
+                                       base + [f"+code={other}",
+                                               f"+waveform={work / f'model_residue_{other}.dat'}",
+                                               "+no_counts"])
+                    for other in sorted(figures["residues"])}
+    try:
+        for job in [*count_jobs.values(), sweep_job, avalanche_job, *residue_jobs.values()]:
+            job.result()
+    finally:
+        pool.shutdown(wait=True)
+
     shares = {}
     for rqcd in RQCD:
-        text = model_run(counter, work, f"count_rqcd_{rqcd:.1f}",
-                         base + [f"+code={found[rqcd]}", f"+tau_r={poles[rqcd]:.6g}",
-                                 f"+arrivals={ARRIVALS}"])
-        shares[rqcd] = model_fit.counts(text)
+        shares[rqcd] = model_fit.counts(count_jobs[rqcd].result())
         if set(shares[rqcd]) != {1.0, 2.0}:
             raise BenchError("the model did not count at both 1 and 2 Mcps")
     for rate, name in ((1.0, "1m"), (2.0, "2m")):
@@ -307,15 +329,10 @@ def model_figures(root, work, parameters, figures):
         printed.append((f"count_{name}_worst_rqcd", rqcd))
 
     # counted share over rate, nominal SPAD, for the datasheet
-    text = model_run(counter, work, "model",
-                     base + [f"+code={found[1.0]}", f"+arrivals={SWEEP_ARRIVALS}", "+sweep"])
-    if len(model_fit.counts(text)) != 7:
+    if len(model_fit.counts(sweep_job.result())) != 7:
         raise BenchError("the rate sweep did not count at its 7 rates")
 
     # compensated decay at the compensating code
-    waveform = work / "model_avalanche.dat"
-    model_run(counter, work, "avalanche",
-              base + [f"+code={code}", f"+waveform={waveform}", "+no_counts"])
     model_wave = waves.read_table(waveform)
     tau_model = model_fit.decay_tau(waves.column(model_wave, "time"),
                                     waves.column(model_wave, "v(outa)"), TRIGGER)
@@ -325,10 +342,7 @@ def model_figures(root, work, parameters, figures):
     # OUTA residue away from the compensating code, where the search decides
     pairs = {}
     for other, transistor in sorted(figures["residues"].items()):
-        waveform = work / f"model_residue_{other}.dat"
-        model_run(counter, work, f"residue_{other}",
-                  base + [f"+code={other}", f"+waveform={waveform}", "+no_counts"])
-        wave = waves.read_table(waveform)
+        wave = waves.read_table(work / f"model_residue_{other}.dat")
         model = model_fit.residue(waves.column(wave, "time"), waves.column(wave, "v(outa)"),
                                   TRIGGER, RESIDUE_AFTER)
         printed.append((f"residue_code_{other}_transistor_mv", transistor * 1e3))
@@ -340,11 +354,9 @@ def model_figures(root, work, parameters, figures):
     return printed
 
 
-def yield_figures(root, work, parameters, figures):
+def yield_figures(root, work, parameters, figures, binaries):
     """The logic's search around the model, with drawn decision offset, noise and reset phase."""
-    searcher = verilate(root, work, "yield_tb",
-                        ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"])
-    text = model_run(searcher, work, "yield",
+    text = model_run(binaries["yield_tb"], work, "yield",
                      [f"+parameters={parameters}", f"+trials={YIELD_TRIALS}", f"+seed={SEED}",
                       *pole_arguments(figures)])
     searched = model_fit.yield_results(text, YIELD_TRIALS)
@@ -389,9 +401,18 @@ def main(arguments):
         netlist = environment("SIGNOFF_NETLIST")
         work.mkdir(parents=True, exist_ok=True)
 
-        figures = characterise(root, work, header, netlist,
-                               draws=DECISION_DRAWS if mode == "yield" else 0,
-                               residues=mode == "model")
+        # The testbenches build beside the first ngspice runs. The yield bench's rows come
+        # last in a sign-off run, which starts its runs in the order of the rows, so it
+        # runs its 20 draws four at a time on the cores that the others have left.
+        tops = {"model": [SEARCHER, COUNTER], "yield": [SEARCHER], "logic": []}[mode]
+        with ThreadPoolExecutor(max_workers=1) as builder:
+            builds = {top: builder.submit(verilate, root, work, top, sources)
+                      for top, sources in tops}
+            figures = characterise(root, work, header, netlist,
+                                   draws=DECISION_DRAWS if mode == "yield" else 0,
+                                   residues=mode == "model",
+                                   workers=4 if mode == "yield" else 2)
+            binaries = {top: job.result() for top, job in builds.items()}
         code = figures["code"]
         parameters = parameter_file(work, figures)
 
@@ -407,9 +428,9 @@ def main(arguments):
                        ("threshold_outa_mv", figures["threshold_outa"] * 1e3),
                        ("tau_transistor_ns", figures["tau_transistor"] * 1e9)]
             if mode == "yield":
-                printed += yield_figures(root, work, parameters, figures)
+                printed += yield_figures(root, work, parameters, figures, binaries)
             else:
-                printed += model_figures(root, work, parameters, figures)
+                printed += model_figures(root, work, parameters, figures, binaries)
         status = 0
     except (BenchError, model_fit.FitError, waves.WaveError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

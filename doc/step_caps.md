@@ -35,7 +35,7 @@ the 0.1 ns cap and 42.1 s with the 0.25 ns cap.
 
 The same 0.25 ns cap on `model/amplifier.sp`, `model/core_transient.sp` and
 `model/core_residue.sp` (before: the 0.1 ns output step), the model bench run twice side
-by side:
+by side; the cap was kept on the first two:
 
 | figure | 0.1 ns | 0.25 ns |
 |---|---|---|
@@ -54,8 +54,11 @@ by side:
 | found codes at RQ CD 0.7, 1.0, 1.3 | 0, 4, 7 | 0, 4, 7 |
 | bench time | 3 min 17 s | 2 min 24 s |
 
-The 10 uV moves of the residues are under 1 % of them, and the residue agreement row's
-limit is 15 %.
+The 10 uV moves of the residues are under 1 % of them, but at tt the same cap moved them
+by 29 uV (1.4 %; residue agreement 2.84 % against 4.42 %, model bench at tt run once with
+each), so `model/core_residue.sp` was set back to the output step. Its two runs share the
+second ngspice slot with the amplifier while the core transient runs, and add nothing to
+the bench's time.
 
 ## Not changed
 
