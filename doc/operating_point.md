@@ -44,7 +44,7 @@ bisection step that is simulated.
 | seed 1, first 20 samples, HYST low in auto-zero | 20 of 20 | none of 111 | none | none | 92.4 to 134.3 mV | 11.1 min |
 | default seed, 20 samples, HYST high in auto-zero | 20 of 20 | none of 109 | none | none | 89.2 to 134.2 mV | 11.1 min |
 | default seed, 20 samples, HYST low in auto-zero | 20 of 20 | none of 109 | none | none | 89.1 to 134.2 mV | 11.4 min |
-| seed 1, 60 samples, present comparator (`make op-seeds` on an earlier commit, not in the history, whose comparator is that of a9d8d07) | 60 of 60 | none of 344 | none | none | 89.4 to 127.6 mV | 32.3 min, beside a CI run |
+| seed 1, 60 samples, present comparator (`make op-seeds` on commit 9ff3f20, whose threshold bench caps the step at 0.25 ns) | 60 of 60 | none of 344 | none | none | 89.9 to 127.1 mV | 22.2 min, beside two other bench runs |
 
 Both seed 1 runs give the same threshold in 18 of the 20 samples that both ran, to the printed
 digit, including the seven draws whose OUT started high. The two that moved are the troubled
