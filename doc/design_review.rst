@@ -297,8 +297,9 @@ scratch runs outside CI, which ``doc/failures.md`` names.
        4 to 5 mV sampling error of a 20-sample 3-sigma bound. About half the spread of the
        means is the amplifier's replica drift.
      - serious
-     - Not fixed. With VTH at 13.6 mV the bounds are 68.3 to 128.0 mV over the corners, a
-       span of 59.7 mV against the 56 mV that the 72 to 128 mV aim allows, so VTH alone
+     - Not fixed. With VTH at 13.6 mV the bounds are 68.7 to 127.8 mV over the corners
+       (clean-clone CI run of commit bc5e74e), a span of 59.1 mV against the 56 mV that the
+       72 to 128 mV aim allows, so VTH alone
        cannot centre it. The replica is in the drawn ``amp_ota``. Three attempts on the
        comparator are recorded in ``doc/attempts/threshold_*.md`` (loads of four and of two
        times the area, a 1 mA first stage); none reached the aim or was kept.
@@ -306,7 +307,8 @@ scratch runs outside CI, which ``doc/failures.md`` names.
    * - E5
      - The decision budget was met by 3 uV at ff_hot, where the CAL gain is lowest.
      - moderate
-     - Not fixed, and now missed at ff_hot (-0.50 mV): the decision filter's lag on the
+     - Not fixed, and now missed at ff_hot (-0.49 mV) and by 2 uV at ss_cold (+0.352 mV,
+       clean-clone CI run of commit bc5e74e): the decision filter's lag on the
        bench's steep tail and the 1 fF estimate from CAL onto one hold moved the mean by
        about -0.2 mV. The random part is the auto-zero stage's offset against the second
        stage's, over the CAL gain. Three configurations are recorded in
@@ -361,8 +363,10 @@ scratch runs outside CI, which ``doc/failures.md`` names.
      - The datasheet's pin table says that OUT is valid only once done is high, and gives
        the pulses. At ff_hot OUT also toggles every 11 to 22 ns for the last 160 to 230 ns
        of four of the five auto-zeros, where the output stage rests on its trip point with
-       hysteresis off; the logic keeps its capture flop cleared then. A counted output that
-       stays low while AZ or CAL is high is not built.
+       hysteresis off and the output's own switching current through the bond wires moves
+       D1 - D2 by about 1 mV (two ``frontend`` runs to 7 us, with and without the bond
+       wires, in ``doc/failures.md``); the logic keeps its capture flop cleared then. A
+       counted output that stays low while AZ or CAL is high is not built.
      - ``doc/datasheet.md``
    * - E13
      - An operating point that depends on the draw: one ss_cold sample in 20 of the

@@ -45,9 +45,9 @@ references and the SPAD on the board ground.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit a9d8d07 on 2026-12-24 (`.ci/run`
-with an empty HOME, 59.0 min on 8 cores beside eight other ngspice processes at low priority,
-exit 0), read from the `report.json` and `spec/values.csv` of `signoff run signoff/quench.toml`
+The figures below come from the clean-clone CI run of commit bc5e74e on 2026-12-24 (`.ci/run`
+with an empty HOME, 45.9 min on 8 cores with nothing else of this project running, exit 0),
+read from the `report.json` and `spec/values.csv` of `signoff run signoff/quench.toml`
 there. pzc, amp_ota and amp_feedback are simulated from their extracted layouts (Magic,
 capacitance only) in every bench. The comparator, decoupling, injector, bias and standard cells
 are simulated from their schematics, the comparator with estimated wires on D1, D2 and its holds,
@@ -64,22 +64,22 @@ estimates too. The worst corner is given, with mismatch where the row asks for i
 | Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 12.1 % worst (ss_cold, RQ CD 0.7, sample 5, at the array's fastest code) | `calibrate`, with mismatch |
 | Calibration time | under 20 us | 17.1 us worst | `calibrate`, with mismatch |
 | Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 1.5 %, 18.6 us (tt) | `calibrate` |
-| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.50 to +0.18 mV (ff_hot), -0.15 to +0.35 mV (ss_cold), -0.28 to +0.27 mV (tt) | `decision`, with mismatch |
-| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 79.5 to 124.3 mV (tt), 88.8 to 128.0 mV (ss_cold), 68.3 to 120.6 mV (ff_hot) | `threshold`, with mismatch |
+| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.49 to +0.17 mV (ff_hot), -0.16 to +0.35 mV (ss_cold), -0.29 to +0.27 mV (tt) | `decision`, with mismatch |
+| Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 80.4 to 123.6 mV (tt), 88.8 to 127.8 mV (ss_cold), 68.7 to 120.7 mV (ff_hot) | `threshold`, with mismatch |
 | Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.38 mA | `power` |
 | Fast pole at codes 0 and 31 | 20 to 35 ns | 21.9 ns (ff_hot) to 31.6 ns (ss_cold) | `network` |
 | Zero at code 0 and 31 over the pad pole | at most 0.70, at least 1.30 | 0.63 (ss_cold), 1.47 (ff_hot) | `network` |
 | Attenuation at code 16 | 10 to 14 | 11.87 | `network` |
 | Stability, amplifier and auto-zero loops | at least 45 deg | 54.7 deg (ff_hot) | `stability` |
-| Counting at 1 Mcps, RQ CD 0.7, 1.0 and 1.3 at the codes the logic finds | at least 75 % | 82.6 % (ss_cold, RQ CD 0.7) | model, `model` |
-| Stretch: counting at 2 Mcps, the same | at least 70 % | 67.6 % (ss_cold, RQ CD 0.7, missed), 82.3 % (tt), 90.0 % (ff_hot) | model, `model` |
+| Counting at 1 Mcps, RQ CD 0.7, 1.0 and 1.3 at the codes the logic finds | at least 75 % | 82.8 % (ss_cold, RQ CD 0.7) | model, `model` |
+| Stretch: counting at 2 Mcps, the same | at least 70 % | 67.9 % (ss_cold, RQ CD 0.7, missed), 82.5 % (tt), 89.9 % (ff_hot) | model, `model` |
 | Model against transistors, compensated recovery | within 15 % | 7.9 % (ff_hot) | model and transistors, `model` |
 | Logic bench around the model, reset test, sequence | 0 | 0, 0, 0 | `logic` |
 | Stock flow: routing, setup and hold at slow and fast | 0 violations, no negative slack | 0; 9.40, 0.29, 9.76, 0.12 ns | `flow` |
 | Calibration yield, 1000 trials at each RQ CD 0.7, 1.0 and 1.3 (project row) | at least 99.7 % within 35 % by 20 us | 100 % (tt), 100 % (ss_cold), 100 % (ff_hot) | model with the offset and noise of 20 `decision` draws, `yield` |
 | Model against transistors, OUTA residue 400 ns after an avalanche 8 codes off the compensating one (project row) | within 15 % | 4.1 % (ff_hot) | model and transistors, `model` |
 | Comparator headroom, counting, auto-zero and CAL (project row) | at least 50 mV | 52.1 mV (ss_cold), 71.0 mV (ff_hot), 91.9 mV (tt) | `headroom` |
-| Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.50 to +0.18 mV (ff_hot), missed and pending; -0.15 to +0.35 mV (ss_cold), -0.28 to +0.27 mV (tt) | `decision`, with mismatch |
+| Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.49 to +0.17 mV (ff_hot) and +0.352 mV (ss_cold), missed and pending; -0.29 to +0.27 mV (tt) | `decision`, with mismatch |
 | Noise at the decision (project row) | at most 0.3 mV, 3 sigma | 0.22 mV (ss_cold), 0.22 mV (ff_hot), 0.20 mV (tt) | `decision`, an estimate from `.noise` |
 | Auto-zero range, VTH 5 mV either side of its level (project row) | D1 - D2 within 1 mV | 0.45 mV (ff_hot), 0.43 mV (ss_cold), 0.25 mV (tt) | `az_range` |
 
@@ -100,8 +100,8 @@ with the digits of its length swapped (`headroom`, -60.4 mV at ss_cold). They ar
 `signoff run signoff/quench.toml` ends SIGNOFF OPEN. What is open is in `signoff/pending`,
 which CI prints:
 
-- `decision_budget`: the residual after auto-zero reaches -0.50 mV at ff_hot against the
-  0.35 mV the calibration is designed to. Its mean there is -0.16 mV, mostly the
+- `decision_budget`: the residual after auto-zero reaches -0.49 mV at ff_hot and +0.352 mV at
+  ss_cold against the 0.35 mV the calibration is designed to. Its mean at ff_hot is -0.16 mV, mostly the
   decision filter's lag on the steep tail of the bench's code 8, and its spread is the
   auto-zero stage's offset against the second stage's over a CAL gain of 22. The calibration
   still holds: the yield row draws this offset and noise and trims every trial.
@@ -137,13 +137,20 @@ ss_cold in the CI run above), so with the comparator's fixed threshold at OUTA a
 times as large to count, and arrivals on a pad that has not recovered from the one before are
 lost.
 
-The CI run above took 59.0 minutes on 8 cores, with eight other ngspice processes (the
-threshold attempts of `doc/attempts/threshold_*.md`, at low priority) beside it, so it does not
-measure the time on a quiet machine. The clean-clone CI run of commit f443b59, which changes
-only documents after a9d8d07, took 47.1 minutes on the same 8 cores with nothing beside it
-(empty HOME, exit 0) and gave the same values in every row; the aim is about 30 minutes. Most of its simulation time is
-in the specification's samples (20 at each corner for the decision and threshold rows, 5 at two
-RQ CD for calibration) and the yield's 20 decision draws at each corner.
+The CI run above took 45.9 minutes on 8 cores: 39.7 minutes of quench's spec check, 4.4 of its
+planted faults and under 2 for the build, the tests and the two drawn blocks. The clean-clone
+CI run of commit f443b59, before the benches' step caps (`doc/step_caps.md`) and the yield
+bench's four draws at a time, took 47.1 minutes. Against that run a threshold draw took 48 s
+on average instead of 58 s, a decision run 63 s instead of 58 s, and the planted faults 262 s
+instead of 390 s, but the benches that
+did not change ran slower (a `calibrate` run 155 s instead of 100 s, a `frontend` corner 389 s
+instead of 285 s), so this machine ran slower under load than in that run. On it, eight copies
+of one decision draw side by side take 75 to 93 s each, against 57 s for one alone. The run
+times of the spec check added up to 295 minutes, which at eight at a time is about 37 minutes
+at this speed, so the aim of about 30 minutes for the whole of CI is not met.
+Most of it is the specification's samples: 60 decision draws (66 min), 60 threshold draws
+(48 min) and 33 calibration runs (85 min), and the yield bench (44 min over its three corners,
+most of it in its 20 decision draws at each).
 
 How the design got here, with the runs behind each change, is in `doc/failures.md`, and the
 findings of the design reviews with the test that covers each are in `doc/design_review.rst`.

@@ -117,7 +117,7 @@ analog chain without counting, and the pair figures below use them.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit a9d8d07 on 2026-12-24 (`.ci/run` with an
+The figures come from the clean-clone CI run of commit bc5e74e on 2026-12-24 (`.ci/run` with an
 empty HOME, exit 0), read from `build/signoff/quench/spec/values.csv` and the run folders of
 `signoff run signoff/quench.toml` there. Typ is the tt corner. Min and Max are the least and
 greatest over the three sign-off corners, with mismatch where the condition names samples.
@@ -142,12 +142,12 @@ table.
 | Largest move of VTH | same avalanche | 1.56 (ss_cold) | 2.14 | 3.04 (ff_hot) | mV | extracted, `frontend` |
 | Largest droop of VDD - VSS on chip | each avalanche of the burst, 1 nH and 0.2 Ohm bond wires | 1.60 (ss_cold) | 2.29 | 3.10 (ff_hot) | mV | extracted, `frontend` |
 | Largest move of the chip VSS against the board | same | 1.24 (ss_cold) | 2.16 | 3.16 (ff_hot) | mV | extracted, `frontend` |
-| Counting threshold at the pad, 3-sigma bounds | mid code, untrimmed, 20 samples | 68.3 (ff_hot) | 79.5 to 124.3 | 128.0 (ss_cold) | mV | extracted with mismatch, `threshold` |
+| Counting threshold at the pad, 3-sigma bounds | mid code, untrimmed, 20 samples | 68.7 (ff_hot) | 80.4 to 123.6 | 127.8 (ss_cold) | mV | extracted with mismatch, `threshold` |
 | Trimmed zero against the pad pole | RQ CD 0.7 and 1.3, 5 samples | 0.71 (ff_hot, RQ CD 1.3) | 7.67 | 12.11 (ss_cold, RQ CD 0.7) | % | extracted with mismatch, `calibrate` |
 | Reset release to done | RQ CD 0.7 and 1.3, 5 samples | 16.4 | 17.1 | 17.1 | us | extracted with mismatch, `calibrate` |
 | Trimmed zero against the pad pole | reset 0.1, 0.45 and 0.48 us after an avalanche |  | 1.53 |  | % | extracted, `calibrate` (tt only) |
 | Reset release to done | reset 0.1, 0.45 and 0.48 us after an avalanche | 18.2 |  | 18.6 | us | extracted, `calibrate` (tt only) |
-| Residual calibration offset at OUTA, 3-sigma bounds | after auto-zero, 20 samples | -0.50 (ff_hot) | -0.28 to +0.27 | +0.35 (ss_cold) | mV | extracted with mismatch, `decision` |
+| Residual calibration offset at OUTA, 3-sigma bounds | after auto-zero, 20 samples | -0.49 (ff_hot) | -0.29 to +0.27 | +0.35 (ss_cold) | mV | extracted with mismatch, `decision` |
 | Noise at the decision, at OUTA, 3 sigma | estimate from `.noise` | 0.20 (tt) | 0.20 | 0.22 (ss_cold) | mV | extracted, `decision` |
 | Auto-zero null, D1 - D2 | VTH 5 mV either side of its level | 0.25 (tt) | 0.25 | 0.45 (ff_hot) | mV | extracted, `az_range` |
 | Calibration yield | 1000 trials at each RQ CD 0.7, 1.0 and 1.3, zero within 35 % by 20 us | 100 | 100 | 100 | % | model, `yield` |
@@ -159,17 +159,17 @@ table.
 | Edge attenuation, pad to X | code 16 |  | 11.87 |  | x | extracted, `network` (tt only) |
 | Phase margin, amplifier and auto-zero loops | the worse of the two | 54.7 (ff_hot) | 64.9 | 72.5 (ss_cold) | deg | extracted amp, `stability` |
 | Comparator headroom, vds over vdsat | counting, auto-zero and CAL | 52.1 (ss_cold) | 91.9 | 91.9 (tt) | mV | extracted, `headroom` |
-| Poisson arrivals counted | 1 Mcps, lowest of RQ CD 0.7, 1.0 and 1.3 at their found codes | 82.6 (ss_cold) | 91.1 | 93.4 (ff_hot) | % | model, `model` |
-| Poisson arrivals counted | 2 Mcps, same | 67.6 (ss_cold) | 82.3 | 90.0 (ff_hot) | % | model, `model` |
-| Compensated recovery time constant, model against transistors | compensating code | 2.2 (ss_cold) | 3.8 | 7.9 (ff_hot) | % | model and extracted, `model` |
+| Poisson arrivals counted | 1 Mcps, lowest of RQ CD 0.7, 1.0 and 1.3 at their found codes | 82.8 (ss_cold) | 91.1 | 93.4 (ff_hot) | % | model, `model` |
+| Poisson arrivals counted | 2 Mcps, same | 67.9 (ss_cold) | 82.5 | 89.9 (ff_hot) | % | model, `model` |
+| Compensated recovery time constant, model against transistors | compensating code | 2.2 (ss_cold) | 3.9 | 7.9 (ff_hot) | % | model and extracted, `model` |
 | OUTA residue 400 ns after an avalanche, model against transistors | 8 codes either side of the compensating code | 1.3 (ss_cold) | 2.8 | 4.1 (ff_hot) | % | model and extracted, `model` |
 | pzcal setup slack, 5 % derate | stock OpenROAD flow | 9.40 (slow) |  | 9.76 (fast) | ns | routed logic, `flow` |
 | pzcal hold slack, 5 % derate | stock OpenROAD flow | 0.12 (fast) |  | 0.29 (slow) | ns | routed logic, `flow` |
 
 A blank cell is a figure that the run gives at one corner only. For the threshold and the
 residual offset, Min and Max are the lowest and highest 3-sigma bounds over the corners and Typ
-gives both bounds at tt; at ss_cold the threshold bounds are 88.8 to 128.0 mV and at ff_hot 68.3
-to 120.6 mV. For the calibration rows with samples, Min and Max are the best and worst sample
+gives both bounds at tt; at ss_cold the threshold bounds are 88.8 to 127.8 mV and at ff_hot 68.7
+to 120.7 mV. For the calibration rows with samples, Min and Max are the best and worst sample
 over the corners and Typ is the worst sample at tt. For the worst trimmed zero of the yield
 trials, Min and Max are the least and greatest of the three corners' worst trials. The delay's
 two parts belong to the worst avalanche of each corner. The noise row is an estimate from
@@ -179,16 +179,16 @@ the holds plus the first stage's noise while CAL is high, each counted from 200 
 The calibration yield is the logic's own search (`rtl/pzcal.sv`) around the real-number model,
 with a decision offset drawn per trial and a decision noise drawn per decision. Their sigmas
 come from 20 mismatch draws of the `decision` bench that the `yield` bench makes at the same
-corner, the decision row's own count: an rms offset of 0.090, 0.130, 0.192 mV and an rms noise
+corner, the decision row's own count: an rms offset of 0.091, 0.128, 0.191 mV and an rms noise
 of 0.068, 0.073, 0.073 mV (tt, ss_cold, ff_hot). The rms offset includes the mean, so it is
-larger than the decision row's sigma (0.092, 0.083, 0.113 mV) where the mean is far from zero.
+larger than the decision row's sigma (0.094, 0.085, 0.110 mV) where the mean is far from zero.
 Every one of the 3000 trials at each corner trims within 35 % by 20 us; the worst ends 22.6 %
 off the pad pole (ss_cold).
 
 ## Typical curves
 
 Every curve is drawn by a script in `tools/` from what a bench wrote in its run folder of the
-clean-clone CI run of commit a9d8d07 (`build/signoff/quench/` of that run, pzc and amp
+clean-clone CI run of commit bc5e74e (`build/signoff/quench/` of that run, pzc and amp
 extracted). `make datasheet` draws them all again from the sign-off run in
 `build/signoff/quench/`, so `make signoff` must run first. The footer of each picture names the
 script and the folder that it read.
@@ -222,7 +222,7 @@ curve. The loss at low rates shows a dead time of about 0.1 us after each pulse.
 The counting threshold at the pad for each of the 20 mismatch samples per corner, with the mean
 plus and minus three sigma and the 65 and 135 mV limits, drawn by `tools/plot_threshold.py` from
 the `threshold_mv` line of each sample's `run.log`. The script checks its bounds against
-`values.csv` and the worst of them against the report. The bounds span 68.3 to 128.0 mV over the
+`values.csv` and the worst of them against the report. The bounds span 68.7 to 127.8 mV over the
 corners, against the 72 to 128 mV that would leave room for the comparator's layout.
 
 ![Delay split per corner](delay.png)

@@ -69,7 +69,7 @@ Three benches of `signoff/quench.toml` run `tools/model_bench.py` from the proje
 signoff sim signoff/quench.toml model --corner ss_cold -j 2
 ```
 
-They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). Each bench runs at most two ngspice processes at once, and the model runs follow one at a time. In an earlier clean-clone CI run of the same design (its commit is not in the history), beside the other benches on 8 cores, `model` took up to 4.5 minutes per corner, `logic` 4.1 minutes and `yield` up to 13.5 minutes, most of it in the 20 decision draws, which take about a minute each there. The `minutes` of `model` and `logic` are three times those figures, and that of `yield` about 3.1 times.
+They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). The `model` and `logic` benches run two ngspice processes at once and the `yield` bench four, beside the build of their testbenches, and the `model` bench runs its model runs two at a time. Beside one or two other bench runs, `model` took 2.4 minutes at ss_cold (the tree of commit 9ff3f20 with the residue deck capped, `doc/step_caps.md`) and 2.3 minutes at tt (commit 1d1e031), and `yield` 6.5 minutes at tt (commit 1d1e031), and `logic` took 2.6 minutes alone on commit bc5e74e. In the clean-clone CI run of commit bc5e74e, on 8 cores beside the other benches, `model` took 5.9 to 6.3 minutes per corner, `logic` 6.6 and `yield` 14.1 to 15.0, most of it in its 20 decision draws.
 
 The `model` bench prints:
 
