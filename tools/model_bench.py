@@ -401,9 +401,10 @@ def main(arguments):
         netlist = environment("SIGNOFF_NETLIST")
         work.mkdir(parents=True, exist_ok=True)
 
-        # The testbenches build beside the first ngspice runs. The yield bench's rows come
-        # last in a sign-off run, which starts its runs in the order of the rows, so it
-        # runs its 20 draws four at a time on the cores that the others have left.
+        # The testbenches build beside the first ngspice runs. A sign-off run starts its
+        # runs in the order of the rows, the specification's before the project's, and the
+        # yield bench's row is the project's, so it starts when most runs are done and runs
+        # its 20 draws four at a time on the cores that they leave.
         tops = {"model": [SEARCHER, COUNTER], "yield": [SEARCHER], "logic": []}[mode]
         with ThreadPoolExecutor(max_workers=1) as builder:
             builds = {top: builder.submit(verilate, root, work, top, sources)

@@ -4,8 +4,11 @@ ngspice's transient step is capped by the fourth argument of `tran`; without it 
 is the output step. The caps below were chosen by running each bench at one corner with
 the cap changed and nothing else, on the tree of commit ec335fc, and comparing the
 figures with a finer cap. All runs are schematic comparator, pzc and amp extracted, with
-`signoff sim signoff/quench.toml BENCH --corner C --samples 4`; the timings of single
-draws were taken with the draw's own `run.sp` run alone on a quiet machine, one thread.
+`signoff sim signoff/quench.toml BENCH --corner C` (`--samples 4` for decision and
+threshold); the timings of single
+draws were taken with the draw's own `run.sp`, one thread, on a machine running nothing
+else of this project (the two threshold runs side by side, the decision runs one after the
+other).
 
 ## decision (ff_hot, the nominal run and draws 1 to 4), offset in uV
 
