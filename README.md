@@ -145,8 +145,10 @@ on average instead of 58 s, a decision run 63 s instead of 58 s, and the planted
 instead of 390 s, but the benches that
 did not change ran slower (a `calibrate` run 155 s instead of 100 s, a `frontend` corner 389 s
 instead of 285 s), so this machine ran slower under load than in that run. On it, eight copies
-of one decision draw side by side take 75 to 93 s each, against 57 s for one alone. The run
-times of the spec check added up to 295 minutes, which at eight at a time is about 37 minutes
+of one decision draw side by side take 75 to 93 s each, against 57 s for one alone. The clean-clone CI run
+of commit 0b986d0, which changes only documents and comments after bc5e74e, ended exit 0 in
+42.3 minutes (spec check 36.5, planted faults 4.3) with the same values in every row. The run
+times of the first run's spec check added up to 295 minutes, which at eight at a time is about 37 minutes
 at this speed, so the aim of about 30 minutes for the whole of CI is not met.
 Most of it is the specification's samples: 60 decision draws (66 min), 60 threshold draws
 (48 min) and 33 calibration runs (85 min), and the yield bench (44 min over its three corners,
