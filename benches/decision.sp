@@ -79,19 +79,10 @@ destroy all
 
 let supply = @vdd[dc]
 alter vcalnoise dc = $&supply
-* c1 is the capacitor inside the kit's cap_cmim subcircuit. Its multiplier is read back,
-* so that a name that the kit no longer has leaves the noise figures unprinted, not made
-* with the loop closed.
+* c1 is the capacitor inside the kit's cap_cmim subcircuit. A name that the kit no longer
+* has makes ngspice print an error, which voids the run.
 alter @c.xc.xaz.xca.c1[m] = 1e12
 alter @c.xc.xaz.xcb.c1[m] = 1e12
-let held_a = 0
-let held_b = 0
-let held_a = @c.xc.xaz.xca.c1[m]
-let held_b = @c.xc.xaz.xcb.c1[m]
-set holds_open = 0
-if held_a eq 1e12 and held_b eq 1e12
-  set holds_open = 1
-end
 ac dec 10 1k 10g
 let stage_gain = mag(v(xc.d2)[0] - v(xc.d1)[0])
 set stage_gain = "$&stage_gain"
@@ -104,24 +95,14 @@ destroy all
 alter @c.xc.xaz.xca.c1[m] = 1
 alter @c.xc.xaz.xcb.c1[m] = 1
 alter vcalnoise dc = 0
-let held_a = @c.xc.xaz.xca.c1[m]
-let held_b = @c.xc.xaz.xcb.c1[m]
-set holds_back = 0
-if held_a eq 1 and held_b eq 1
-  set holds_back = 1
-end
 
 let az_noise_mv_est = 1000*$hold_noise/$hold_gain
 let decision_noise_mv_est = 1000*$stage_noise/$stage_gain
 let noise_mv_est = sqrt(az_noise_mv_est^2 + decision_noise_mv_est^2)
 let noise_3sigma_mv_est = 3 * noise_mv_est
 let cal_gain = $stage_gain
-if $holds_open
-  print az_noise_mv_est decision_noise_mv_est noise_mv_est noise_3sigma_mv_est cal_gain
-  echo "the noise figures are estimates from .noise, because ngspice devices are silent in transient"
-else
-  echo "the holds' capacitors were not found by name, no noise figures"
-end
+print az_noise_mv_est decision_noise_mv_est noise_mv_est noise_3sigma_mv_est cal_gain
+echo "the noise figures are estimates from .noise, because ngspice devices are silent in transient"
 
 * bisection, 9 steps to 20 uV
 * Each run records the residue that OUTA carries at the sample over its level at
@@ -135,11 +116,6 @@ save v(out) v(vdd) v(inp)
 set ok = 1
 set margin = 0.5m
 set searching = 1
-if not $holds_back
-  set ok = 0
-  set searching = 0
-  echo "the holds were not set back to their drawn size, no offset figure"
-end
 while $searching
   set lo = -5m
   set hi = 5m
@@ -181,8 +157,8 @@ while $searching
     if $run
       alter vstepsize dc = $step
       * The step may grow to 2 ns. Against a 0.5 ns cap, four ff_hot draws moved by at
-      * most 4.4 uV with it and by up to 13.8 uV with a 1 ns cap, in 0.87 times the 1 ns
-      * cap's time; a 5 ns cap moved them by up to 14.6 uV (doc/step_caps.md).
+      * most 4.5 uV with it and by up to 13.8 uV with a 1 ns cap, in 0.87 times the 1 ns
+      * cap's time; a 5 ns cap moved them by up to 14.7 uV (doc/step_caps.md).
       tran 0.2n $tstop 0 2n
       meas tran stored find v(inp) at=500n
       meas tran sampled find v(inp) at=$tlast

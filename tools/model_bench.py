@@ -279,7 +279,7 @@ SEARCHER = ("yield_tb", ["rtl/pzcal.sv", "model/quench.sv", "model/yield_tb.sv"]
 COUNTER = ("quench_tb", ["model/quench.sv", "model/quench_tb.sv"])
 
 
-def model_figures(root, work, parameters, figures, binaries):
+def model_figures(work, parameters, figures, binaries):
     """Counts at the codes that the logic finds, the decay and the residues, on the built
     testbenches, two model runs at a time."""
     code = figures["code"]
@@ -292,28 +292,28 @@ def model_figures(root, work, parameters, figures, binaries):
 
     counter = binaries["quench_tb"]
     base = [f"+parameters={parameters}", f"+seed={SEED}"]
-    pool = ThreadPoolExecutor(max_workers=2)
-
-    # counting at the codes that the logic finds, at every RQ CD, and the rate sweep
-    count_jobs = {rqcd: pool.submit(model_run, counter, work, f"count_rqcd_{rqcd:.1f}",
-                                    base + [f"+code={found[rqcd]}", f"+tau_r={poles[rqcd]:.6g}",
-                                            f"+arrivals={ARRIVALS}"])
-                  for rqcd in RQCD}
-    sweep_job = pool.submit(model_run, counter, work, "model",
-                            base + [f"+code={found[1.0]}", f"+arrivals={SWEEP_ARRIVALS}", "+sweep"])
     waveform = work / "model_avalanche.dat"
-    avalanche_job = pool.submit(model_run, counter, work, "avalanche",
-                                base + [f"+code={code}", f"+waveform={waveform}", "+no_counts"])
-    residue_jobs = {other: pool.submit(model_run, counter, work, f"residue_{other}",
-                                       base + [f"+code={other}",
-                                               f"+waveform={work / f'model_residue_{other}.dat'}",
-                                               "+no_counts"])
-                    for other in sorted(figures["residues"])}
-    try:
-        for job in [*count_jobs.values(), sweep_job, avalanche_job, *residue_jobs.values()]:
-            job.result()
-    finally:
-        pool.shutdown(wait=True)
+    residue_waves = {other: work / f"model_residue_{other}.dat"
+                     for other in sorted(figures["residues"])}
+
+    # counting at the codes that the logic finds at every RQ CD, the rate sweep, the decay
+    # and the residues; each job's error is raised where its result is read below
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        count_jobs = {rqcd: pool.submit(model_run, counter, work, f"count_rqcd_{rqcd:.1f}",
+                                        base + [f"+code={found[rqcd]}",
+                                                f"+tau_r={poles[rqcd]:.6g}",
+                                                f"+arrivals={ARRIVALS}"])
+                      for rqcd in RQCD}
+        sweep_job = pool.submit(model_run, counter, work, "model",
+                                base + [f"+code={found[1.0]}", f"+arrivals={SWEEP_ARRIVALS}",
+                                        "+sweep"])
+        avalanche_job = pool.submit(model_run, counter, work, "avalanche",
+                                    base + [f"+code={code}", f"+waveform={waveform}",
+                                            "+no_counts"])
+        residue_jobs = {other: pool.submit(model_run, counter, work, f"residue_{other}",
+                                           base + [f"+code={other}", f"+waveform={path}",
+                                                   "+no_counts"])
+                        for other, path in residue_waves.items()}
 
     shares = {}
     for rqcd in RQCD:
@@ -333,6 +333,7 @@ def model_figures(root, work, parameters, figures, binaries):
         raise BenchError("the rate sweep did not count at its 7 rates")
 
     # compensated decay at the compensating code
+    avalanche_job.result()
     model_wave = waves.read_table(waveform)
     tau_model = model_fit.decay_tau(waves.column(model_wave, "time"),
                                     waves.column(model_wave, "v(outa)"), TRIGGER)
@@ -342,7 +343,8 @@ def model_figures(root, work, parameters, figures, binaries):
     # OUTA residue away from the compensating code, where the search decides
     pairs = {}
     for other, transistor in sorted(figures["residues"].items()):
-        wave = waves.read_table(work / f"model_residue_{other}.dat")
+        residue_jobs[other].result()
+        wave = waves.read_table(residue_waves[other])
         model = model_fit.residue(waves.column(wave, "time"), waves.column(wave, "v(outa)"),
                                   TRIGGER, RESIDUE_AFTER)
         printed.append((f"residue_code_{other}_transistor_mv", transistor * 1e3))
@@ -354,7 +356,7 @@ def model_figures(root, work, parameters, figures, binaries):
     return printed
 
 
-def yield_figures(root, work, parameters, figures, binaries):
+def yield_figures(work, parameters, figures, binaries):
     """The logic's search around the model, with drawn decision offset, noise and reset phase."""
     text = model_run(binaries["yield_tb"], work, "yield",
                      [f"+parameters={parameters}", f"+trials={YIELD_TRIALS}", f"+seed={SEED}",
@@ -429,9 +431,9 @@ def main(arguments):
                        ("threshold_outa_mv", figures["threshold_outa"] * 1e3),
                        ("tau_transistor_ns", figures["tau_transistor"] * 1e9)]
             if mode == "yield":
-                printed += yield_figures(root, work, parameters, figures, binaries)
+                printed += yield_figures(work, parameters, figures, binaries)
             else:
-                printed += model_figures(root, work, parameters, figures, binaries)
+                printed += model_figures(work, parameters, figures, binaries)
         status = 0
     except (BenchError, model_fit.FitError, waves.WaveError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

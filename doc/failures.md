@@ -75,7 +75,9 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **First decision after reset wrong at ff_hot.** In an earlier clean-clone CI run, before this fix (its commit is not in the history), four of the five `calibrate` samples at ff_hot and RQ CD 0.7 ended at code 16, 22.6 to 23.4 % off the pad pole, against 3.6 % for the fifth and code 11 from the model. The first decision kept the MSB with OUTA 1.0 mV below its stored level. A rerun of sample 1 with waveforms showed why: the logic held AZ low in reset, so the holds started at their floating operating point, both at 0.52 V, while the null needs hold A about 65 mV above hold B at the reference. The 4 pF holds on the auto-zero stage's 1 uA slewed only to 111 mV in the 200 ns reset auto-zero and to 65 mV by the end of the 500 ns one before the first decision, where D1 - D2 still sat 25 mV from balance, about 1.1 mV at OUTA. Fixed in the logic: `pzcal` holds AZ high all through reset, so the holds settle while reset is held, and the reset auto-zero still ends two cycles after the sequencer starts. The same five samples then gave 1.4 to 3.6 % (`signoff sim ... calibrate --corner ff_hot --samples 5 --at rqcd=0.7`, pzc and amp extracted, outside CI), and in the clean-clone CI run of commit a9d8d07 all ten ff_hot samples gave 0.7 to 5.0 %. The holds slewed at about 0.13 mV/ns, so the datasheet asks for reset to be held at least 10 us after the supply and bias are up, enough to reach the null from either rail.
 
-**OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit a9d8d07 (pzc and amp extracted), OUT rose 11 to 20 times, each within 30 ns of the one before, in five bursts of 130 to 220 ns during the calibration at ff_hot, ending at 6.0, 9.1, 12.0, 15.0 and 18.0 us (rising edges read from the bench's waveform table; an earlier run of the same design placed them at the ends of the auto-zeros), and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains it is the output's own switching through the bond wires. Two `signoff sim` runs of the `frontend` bench at ff_hot, stopped at 7 us, on the tree of commit ec335fc with the comparator's internal nodes saved and nothing else changed, show it: with the bench's 1 nH and 0.2 Ohm bond wires OUT rose 12 times from 5.886 to 6.045 us, inside the auto-zero from 5.551 to 6.051 us, and each edge moved D1 - D2 by about 1 mV while the loop held it within 1 mV of balance; with the bond wires set to 1 pH and 1 mOhm, OUT did not rise in that auto-zero at all (rising edges at 0.115, 3.304, 5.574, 6.304 and 6.580 us only). The holds' difference at the end of that auto-zero was 55.663 mV against 55.668 mV on the ideal supply, so the toggling moves the stored null by 5 uV on the holds. The `decision` bench runs on an ideal supply, so its offsets leave that out. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it. A counted output gated off while AZ or CAL is high (E12), or a supply of its own for the output driver, would take the output's current out of the loop; neither is built.
+**OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit a9d8d07 (pzc and amp extracted), OUT rose 11 to 20 times, each within 30 ns of the one before, in five bursts of 130 to 220 ns during the calibration at ff_hot, ending at 6.0, 9.1, 12.0, 15.0 and 18.0 us (rising edges read from the bench's waveform table; an earlier run of the same design placed them at the ends of the auto-zeros), and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains it is the output's own switching through the bond wires. Two `signoff sim` runs of the `frontend` bench at ff_hot (pzc and amp extracted, comparator on its schematic), stopped at 7 us, on the tree of commit ec335fc with the comparator's internal nodes saved and nothing else changed, show it: with the bench's 1 nH and 0.2 Ohm bond wires OUT rose 12 times from 5.886 to 6.045 us, inside the auto-zero from 5.551 to 6.051 us, and each edge moved D1 - D2 by about 1 mV while the loop held it within 1 mV of balance; with the bond wires set to 1 pH and 1 mOhm, OUT did not rise in that auto-zero at all (rising edges at 0.115, 3.304, 5.574, 6.304 and 6.580 us only). The holds' difference at the end of that auto-zero was 55.663 mV against 55.668 mV on the ideal supply, so the toggling moves the stored null by 5 uV on the holds. The `decision` bench runs on an ideal supply, so its offsets leave that out. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it. A counted output gated off while AZ or CAL is high (E12), or a supply of its own for the output driver, would take the output's current out of the loop; neither is built.
+
+**Decision budget over by 2 uV at ss_cold after the step cap.** The `decision` bench's upper 3-sigma bound at ss_cold was 0.349 mV against the project's 0.35 mV (clean-clone CI run of commit a9d8d07), met by a hair. With the transient step capped at 2 ns instead of 1 ns (`doc/step_caps.md`), which moves single draws by a few uV within the search's 19.5 uV resolution, the clean-clone CI run of commit bc5e74e gave 0.352 mV (20 samples, pzc and amp extracted, comparator on its schematic). The cause is the budget itself, not the cap: the mean there is +0.10 mV and the sigma 0.085 mV, the auto-zero stage's offset against the second stage's over the CAL gain. Not fixed: the row was already on the pending list for ff_hot, and its reason now names ss_cold too.
 
 **Auto-zero range lost with a 1 mA first stage.** A threshold attempt raised the comparator's first-stage tail from 700 uA to 1 mA, with loads of four times the area, so that the offsets behind the pair are divided by more gm. The auto-zero loop then left D1 - D2 at 12.4 mV with VTH 5 mV off its level at ss_cold (`az_range`, limit 1 mV): the 180 uA auxiliary tail covers a smaller input-referred offset against the larger first stage. The threshold bounds did not move beyond their sampling error either, so the change was not kept (`doc/attempts/threshold_3.md`). A larger first stage needs the auxiliary tail scaled with it, and the present 180 uA tail already leaves the auto-zero stage only 52.1 mV over its vdsat at ss_cold (`headroom_margin`); a larger one was not run.
 
