@@ -104,117 +104,158 @@ let cal_gain = $stage_gain
 print az_noise_mv_est decision_noise_mv_est noise_mv_est noise_3sigma_mv_est cal_gain
 echo "the noise figures are estimates from .noise, because ngspice devices are silent in transient"
 
-* bisection, 9 steps to 20 uV
-* Each run records the residue that OUTA carries at the sample over its level at
-* the end of auto-zero, which holds the avalanche's own tail besides the step.
-* The comparator flips near the step that cancels that tail, which the first run
-* (a step of 0) measures. Midpoints more than 0.5 mV from there are taken as
-* decided without a run, and rounds 9 and 10 run any end of the final bracket
-* that was only taken, the +-5 mV ends included. If one disagrees, the search is
-* repeated with every midpoint run.
+* search for the step at which the decision flips, to 19.5 uV
+* Each run records the residue that OUTA carries at the sample over its level at the end
+* of auto-zero: the step plus the avalanche's own tail. The first run, a step of 0, measures
+* the tail. The decision flips near the step that cancels the tail and 8.5 % more of it, the
+* part that the decision filter's lag leaves (fitted on the 63 runs of this bench in the
+* clean-clone CI run of commit a1a52fa, at tt, ss_cold and ff_hot, where mismatch spreads the
+* flip by 0.08 to 0.11 mV sigma about that prediction). The search takes the ends of a
+* bracket 0.5 mV either side of the prediction as decided without runs, and probes where a
+* logistic spread of 0.12 mV about the prediction puts half of the bracket's weight, at
+* least a quarter of the bracket from either end, until the bracket is at most the
+* resolution wide. Then it runs any end of the bracket that was only taken. If an end
+* disagrees, the flip lies outside the 0.5 mV, and the search is made again by bisection
+* between -5 and +5 mV, whose ends are checked in the same way; if one of those disagrees,
+* the run prints no figure. A wrong prediction costs runs, not the figure. The yield bench
+* writes its own resolution in this line (tools/model_bench.py).
+set resolution = 19.54u
 save v(out) v(vdd) v(inp)
 set ok = 1
-set margin = 0.5m
-set searching = 1
-while $searching
-  set lo = -5m
-  set hi = 5m
-  set lo_run = 0
-  set hi_run = 0
-  set agree = 1
-  let n = 0
-  while n lt 11
-    set run = 1
-    if n lt 9
-      let mid = ($lo + $hi)/2
-      set step = "$&mid"
-      if n gt 0
-        if mid lt $estimate - $margin
-          set run = 0
-          set lo = $step
-          set lo_run = 0
-        end
-        if mid gt $estimate + $margin
-          set run = 0
-          set hi = $step
-          set hi_run = 0
-        end
+* phase 0 is the first run, 1 the search, 2 the ends, 3 the end of the search
+let phase = 0
+let pass = 1
+let scale = 0.12m / 1.702
+while phase lt 3
+  let run = 1
+  if phase eq 0
+    let step = 0
+  end
+  if phase eq 1
+    let width = hi - lo
+    if width le $resolution
+      let phase = 2
+      let run = 0
+    else
+      if pass eq 1
+        let plo = 1 / (1 + exp(-(lo - centre) / scale))
+        let phi = 1 / (1 + exp(-(hi - centre) / scale))
+        let middle = (plo + phi) / 2
+        let step = centre + scale * ln(middle / (1 - middle))
+      else
+        let step = (lo + hi) / 2
+      end
+      if step lt lo + width / 4
+        let step = lo + width / 4
+      end
+      if step gt hi - width / 4
+        let step = hi - width / 4
       end
     end
-    if n eq 9
-      set step = $lo
-      if $lo_run
-        set run = 0
+  end
+  if phase eq 2
+    let run = 0
+    if lo_run eq 0
+      let step = lo
+      let run = 1
+    else
+      if hi_run eq 0
+        let step = hi
+        let run = 1
+      else
+        let phase = 3
       end
     end
-    if n eq 10
-      set step = $hi
-      if $hi_run
-        set run = 0
-      end
-    end
-
-    if $run
-      alter vstepsize dc = $step
-      * The step may grow to 2 ns. Against a 0.5 ns cap, four ff_hot draws moved by at
-      * most 4.5 uV with it and by up to 13.8 uV with a 1 ns cap, in 0.87 times the 1 ns
-      * cap's time; a 5 ns cap moved them by up to 14.7 uV (doc/step_caps.md).
-      tran 0.2n $tstop 0 2n
-      meas tran stored find v(inp) at=500n
-      meas tran sampled find v(inp) at=$tlast
-      let residue = sampled - stored
-      let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
-      let last = time[length(time)-1]
-      if last lt $tlast
-        set ok = 0
-      end
-      if n eq 0
-        let estimate = $step - residue
-        set estimate = "$&estimate"
-      end
-      if n lt 9
-        if dec gt 0.5
-          set hi = $step
-          set hi_run = 1
-          set residuehi = "$&residue"
-        else
-          set lo = $step
-          set lo_run = 1
-          set residuelo = "$&residue"
-        end
-      end
-      if n eq 9
-        set residuelo = "$&residue"
-        if dec gt 0.5
-          set agree = 0
-        end
-      end
-      if n eq 10
-        set residuehi = "$&residue"
-        if dec lt 0.5
-          set agree = 0
-        end
-      end
-      destroy all
-    end
-    let n = n + 1
   end
 
-  set searching = 0
-  if not $agree
-    if $margin lt 1
-      set margin = 1
-      set searching = 1
-    else
+  if run
+    alter vstepsize dc = $&step
+    * The step may grow to 2 ns. Against a 0.5 ns cap, four ff_hot draws moved by at
+    * most 4.5 uV with it and by up to 13.8 uV with a 1 ns cap, in 0.87 times the 1 ns
+    * cap's time; a 5 ns cap moved them by up to 14.7 uV (doc/step_caps.md).
+    tran 0.2n $tstop 0 2n
+    meas tran stored find v(inp) at=500n
+    meas tran sampled find v(inp) at=$tlast
+    let residue = sampled - stored
+    let dec = v(out)[length(v(out))-1]/v(vdd)[length(v(vdd))-1]
+    let last = time[length(time)-1]
+    if last lt $tlast
       set ok = 0
-      echo "residue not bracketed by steps of +-5 mV, no figure"
+    end
+    set residue_now = "$&residue"
+    set high = 0
+    if dec gt 0.5
+      set high = 1
+    end
+    * the search's vectors live in the constant plot, current again once the run is gone
+    destroy all
+
+    * the first run sets the bracket about the prediction, and counts in it like a search run
+    let update = 0
+    if phase eq 1
+      let update = 1
+    end
+    if phase eq 0
+      let centre = 1.085 * (step - $residue_now)
+      let lo = centre - 0.5m
+      let hi = centre + 0.5m
+      let lo_run = 0
+      let hi_run = 0
+      if step gt lo and step lt hi
+        let update = 1
+      end
+      let phase = 1
+    end
+    if update
+      if $high
+        let hi = step
+        let hi_run = 1
+        set residuehi = $residue_now
+      else
+        let lo = step
+        let lo_run = 1
+        set residuelo = $residue_now
+      end
+    end
+    * phase 2: an end that was only taken
+    if phase eq 2
+      let agree = 1
+      if lo_run eq 0
+        if $high
+          let agree = 0
+        else
+          let lo_run = 1
+          set residuelo = $residue_now
+        end
+      else
+        if $high
+          let hi_run = 1
+          set residuehi = $residue_now
+        else
+          let agree = 0
+        end
+      end
+      if agree eq 0
+        if pass eq 1
+          let pass = 2
+          let lo = -5m
+          let hi = 5m
+          let lo_run = 0
+          let hi_run = 0
+          let phase = 1
+        else
+          set ok = 0
+          let phase = 3
+          echo "residue not bracketed by steps of +-5 mV, no figure"
+        end
+      end
     end
   end
 end
 
 if $ok
   let offset_mv = 1000*($residuelo + $residuehi)/2
-  let step_mv = 1000*($lo + $hi)/2
+  let step_mv = 1000*(lo + hi)/2
   print offset_mv step_mv
 end
 .endc

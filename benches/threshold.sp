@@ -86,17 +86,25 @@ while $searching
 
       * A run that counts stops 20 ns after OUT is high and the avalanche is quenched,
       * because the pad peaks about 1 ns after the quench and nothing later changes the
-      * figures. A quiet run goes on to 400 ns. delete drops the saves as well.
+      * figures. A quiet run stops once OUTA is under VTH 50 ns or more after the trigger:
+      * a count comes 10 to 14 ns after the trigger, OUTA peaks about 8 ns after it and
+      * only falls from there to its baseline, 13 to 15 mV under VTH, and 50 ns after the
+      * trigger it is already 10 to 11.5 mV under VTH (runs of 0.2 to 0.24 V of excess
+      * to 400 ns, one sample at each corner, on the decks of the clean-clone CI run of
+      * commit a1a52fa, pzc and amp extracted). A run whose OUTA stays over VTH goes on to
+      * 400 ns. delete drops the saves as well.
       * The step may grow to 0.25 ns (tran's own cap is its 0.1 ns output step). On four
       * ss_cold draws it moved the figure by at most 0.33 mV, within the search's
       * resolution, at 0.6 times the run time; a 0.5 ns cap moved it by 2.4 mV
       * (doc/step_caps.md).
       delete all
-      save pad out vdd xspad.hold xcore.outa
+      save pad out vdd xspad.hold xcore.outa vth
       stop when time > 100n when v(out) > $&half when v(xspad.hold) < 0.25
+      stop when time > 150n when v(xcore.outa) < v(vth)
       tran 0.1n 400n 0 0.25n
       let last_time = time[length(time) - 1]
-      if last_time < 400n
+      let out_last = v(out)[length(v(out)) - 1]
+      if last_time < 400n and out_last > half
         delete all
         let until = last_time + 20n
         stop when time > $&until

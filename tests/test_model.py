@@ -2,7 +2,6 @@
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -296,7 +295,6 @@ def run_model(tmp_path, zero_over_pad_pole, arrivals=20):
     return result.stdout, waves.read_table(waveform)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_compensated_decay_is_the_fast_pole(tmp_path):
     # With the zero on the pad pole, X/PAD for an exponential tail is one pole at tau_p.
     text, table = run_model(tmp_path, 1.0)
@@ -307,7 +305,6 @@ def test_model_compensated_decay_is_the_fast_pole(tmp_path):
     assert all(0 < share <= 100 for share in shares.values())
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_slow_zero_leaves_a_tail_below_the_baseline(tmp_path):
     # A zero slower than the pad pole overshoots: OUTA crosses under its baseline.
     _, table = run_model(tmp_path, 1.5)
@@ -318,7 +315,6 @@ def test_model_slow_zero_leaves_a_tail_below_the_baseline(tmp_path):
     assert min(after) > 0.15
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_holds_the_threshold_at_every_code(tmp_path):
     # zeros from 0.6 to 1.6 us: the OUTA peak of one pad step moves with the code, the
     # threshold must not
@@ -347,7 +343,6 @@ def run_calibration(tmp_path, tau_r_low, tau_r_high, phases=2):
     return model_fit.calibration_results(result.stdout, 2 * phases)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_calibration_trims_inside_the_array(tmp_path):
     results = run_calibration(tmp_path, 700, 1300)
     assert results["failures"] == 0
@@ -355,7 +350,6 @@ def test_calibration_trims_inside_the_array(tmp_path):
     assert 15 < results["done_time_worst_us"] < 20
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_calibration_flags_a_pad_pole_outside_the_array(tmp_path):
     # 3 us lies beyond code 31 (1.6 us) by far more than 35 %
     results = run_calibration(tmp_path, 700, 3000)
@@ -381,7 +375,6 @@ def test_bench_refuses_an_unknown_argument(monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 @pytest.mark.parametrize("changes", [{"gian": 5.0}, {"gain": None}, {"noise_sigma_v": None},
                                      {"threshold_v": None}, {"threshold_v": 0}])
 def test_model_refuses_an_unknown_or_missing_parameter(tmp_path, changes):
@@ -395,7 +388,6 @@ def test_model_refuses_an_unknown_or_missing_parameter(tmp_path, changes):
     assert "threshold_outa" not in result.stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_refuses_a_repeated_parameter(tmp_path):
     parameters = write_parameters(tmp_path / "parameters.txt", [(25, 1000, 0.0015)] * 32)
     parameters.write_text(parameters.read_text() + "gain 3\n")
@@ -546,6 +538,31 @@ def test_mismatch_header_takes_the_mismatch_sections(tmp_path):
         model_bench.mismatch_header(header, tmp_path, 3)
 
 
+def test_write_deck_sets_the_resolution_once(tmp_path):
+    import model_bench
+    template = tmp_path / "benches" / "search.sp"
+    template.parent.mkdir()
+    template.write_text("title\n.control\nset resolution = 19.54u\n.endc\n.end\n")
+    deck = model_bench.write_deck(template, tmp_path / "run", [tmp_path / "header.spice"],
+                                  resolution="78.2u")
+    text = deck.read_text()
+    assert text.startswith(f"title\n.include {tmp_path / 'header.spice'}\n")
+    assert "set resolution = 78.2u\n" in text and "19.54u" not in text
+    assert "set resolution = 19.54u\n" in model_bench.write_deck(
+        template, tmp_path / "plain", []).read_text()
+    template.write_text("title\n.control\n.endc\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="resolution 0 times"):
+        model_bench.write_deck(template, tmp_path / "run", [], resolution="78.2u")
+    template.write_text("title\nset resolution = 1u\nset resolution = 2u\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="resolution 2 times"):
+        model_bench.write_deck(template, tmp_path / "run", [], resolution="78.2u")
+
+
+def test_the_decision_bench_sets_the_resolution_that_the_yield_replaces():
+    text = open(os.path.join(ROOT, "benches", "decision.sp")).read()
+    assert text.count("\nset resolution = 19.54u\n") == 1
+
+
 def run_yield(tmp_path, noise_sigma_v, trials=2, offset_sigma_v=0.0):
     table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
     parameters = write_parameters(tmp_path / "parameters.txt", table, pad_rest_v=0.0094,
@@ -561,7 +578,6 @@ def run_yield(tmp_path, noise_sigma_v, trials=2, offset_sigma_v=0.0):
     return model_fit.yield_results(result.stdout, trials)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_yield_without_noise_finds_the_pad_pole(tmp_path):
     results = run_yield(tmp_path, 0.0)
     assert results["summary"]["yield_pct"] == 100
@@ -569,7 +585,6 @@ def test_yield_without_noise_finds_the_pad_pole(tmp_path):
     assert results["found"] == {0.7: 3, 1.0: 12, 1.3: 21}
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_yield_falls_with_a_large_decision_noise(tmp_path):
     # 20 mV sigma swamps a residue of a few mV, so the decisions are coin tosses.
     results = run_yield(tmp_path, 0.02, trials=4)
@@ -577,7 +592,6 @@ def test_yield_falls_with_a_large_decision_noise(tmp_path):
     assert results["summary"]["zero_error_worst_pct"] > 35
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_yield_draws_the_offset_from_its_sigma(tmp_path):
     # 30 draws of 2 mV sigma: the rms lies within 30 % of it unless a factor of 2 is lost
     results = run_yield(tmp_path, 0.0, trials=10, offset_sigma_v=2e-3)
@@ -585,7 +599,6 @@ def test_yield_draws_the_offset_from_its_sigma(tmp_path):
     assert results["summary"]["offset_rms_mv"] == pytest.approx(2.0, rel=0.3)
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_yield_falls_with_a_large_decision_offset(tmp_path):
     # 20 mV of offset and no noise: every decision of a trial leans the same way
     results = run_yield(tmp_path, 0.0, trials=4, offset_sigma_v=0.02)

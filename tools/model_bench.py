@@ -23,6 +23,14 @@ SWEEP_ARRIVALS = 2000
 SEED = 1
 CALIBRATION_CASES = 60
 DECISION_DRAWS = 20
+# The yield's draws search the flip to 78.2 uV, four times the decision bench's 19.5 uV, in
+# 4.0 runs a draw against 5.8 (the search replayed on the 63 flips of the clean-clone CI run
+# of commit a1a52fa). Only the sigmas are taken from them; taking the bracket's midpoint adds
+# about (78.2 uV)^2 / 12 to each variance at most, 3 % on the smallest offset sigma (0.091 mV
+# at tt), to the safe side. In a clean-clone CI run of this search the offset sigmas came
+# out 1.6 % (tt, ss_cold) and 6.3 % (ff_hot) above those of the 19.5 uV draws of commit
+# a1a52fa's run, 0.093, 0.130 and 0.203 mV, and every yield stayed at 100 %.
+DECISION_RESOLUTION = "78.2u"
 YIELD_TRIALS = 1000
 RESIDUE_AFTER = 400e-9
 RESIDUE_CODES = 8
@@ -71,13 +79,17 @@ def mismatch_header(header, work, seed):
     return path
 
 
-def write_deck(template, work, includes, code=None):
-    """The template's title, the corner's header and netlist, then the template's body."""
+def write_deck(template, work, includes, code=None, resolution=None):
+    """The template's title, the corner's header and netlist, then the template's body, with
+    the code or the search's resolution in place of the template's own."""
     title, body = template.read_text().split("\n", 1)
-    if code is not None:
-        body, found = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
-        if found != 1:
-            raise BenchError(f"{template} sets no code")
+    for value, pattern, line, name in ((code, r"^\.param code=\d+$", ".param code={}", "code"),
+                                       (resolution, r"^set resolution = \S+$",
+                                        "set resolution = {}", "resolution")):
+        if value is not None:
+            body, found = re.subn(pattern, line.format(value), body, flags=re.M)
+            if found != 1:
+                raise BenchError(f"{template} sets the {name} {found} times, not once")
     root = template.resolve().parent.parent
     body = re.sub(r"^\.include \.\./(\S+)$", lambda match: f".include {root / match[1]}", body,
                   flags=re.M)
@@ -145,10 +157,12 @@ def calibration_run(root, work, parameters, entry):
 
 
 def decision_draw(root, work, header, netlist, cells, seed):
-    """One mismatch draw of the decision bench, its printed figures."""
+    """One mismatch draw of the decision bench, its printed figures, searched to
+    DECISION_RESOLUTION."""
     folder = work / f"decision_{seed}"
     deck = write_deck(root / "benches/decision.sp", folder,
-                      [mismatch_header(header, work, seed), netlist, cells])
+                      [mismatch_header(header, work, seed), netlist, cells],
+                      resolution=DECISION_RESOLUTION)
     return ngspice(deck)
 
 
@@ -414,7 +428,7 @@ def main(arguments):
             figures = characterise(root, work, header, netlist,
                                    draws=DECISION_DRAWS if mode == "yield" else 0,
                                    residues=mode == "model",
-                                   workers=4 if mode == "yield" else 2)
+                                   workers=4 if mode == "yield" else 3)
             binaries = {top: job.result() for top, job in builds.items()}
         code = figures["code"]
         parameters = parameter_file(work, figures)
