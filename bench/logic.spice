@@ -5,8 +5,8 @@
 * reach only the logic, so the analog solver no longer steps through two clock ramps every
 * period: a calibrate run took 0.85 times the time (against the analog clock's deck at tt, RQ CD
 * 0.7, sample 1, alone, pzc and amp extracted). On all 33 calibrate runs the codes and zero
-* errors stayed the same and the calibration times came out 0.5 ns shorter (a clean-clone CI
-* run with each clock), since the bridge saw the analog clock only at the
+* errors stayed the same and the calibration times came out 0.5 ns shorter (clean-clone CI
+* runs of commits a1a52fa and 9ff0366), since the bridge saw the analog clock only at the
 * solver's next timepoint, near the end of its ramp.
 .subckt logic CMP CODE0 CODE1 CODE2 CODE3 CODE4 AZ CAL HYST DONE VDD VSS release=1u
 vreset reset_source VSS pwl(0 0 {release} 0 {release + 1n} {vdd})

@@ -248,7 +248,7 @@ Findings D6 to D8 came from a reading of the logic, its benches and the model on
 
 Findings E1 to E13 came from a review of the comparator on commit c9b6abf: its netlists, the
 frontend waveforms of a clean-clone CI run, and short single-corner runs of the comparator.
-E14 came from an earlier clean-clone CI run, before its fix (that commit is not in the history). The comparator is still on its schematic, so each fix is shown with the wire estimates that
+E14 came from an earlier clean-clone CI run, before its fix (that commit is not in the history), and the CI row from the same review's look at the time of CI. The comparator is still on its schematic, so each fix is shown with the wire estimates that
 its layout is expected to add. Figures of the present design come from the clean-clone CI run
 that the README's results table names; figures of earlier states come from the review or from
 scratch runs outside CI, which ``doc/failures.md`` names.
@@ -298,7 +298,7 @@ scratch runs outside CI, which ``doc/failures.md`` names.
        means is the amplifier's replica drift.
      - serious
      - Not fixed. With VTH at 13.6 mV the bounds are 68.7 to 127.8 mV over the corners
-       (clean-clone CI run of commit bc5e74e), a span of 59.1 mV against the 56 mV that the
+       (clean-clone CI run of commit 9ff0366), a span of 59.1 mV against the 56 mV that the
        72 to 128 mV aim allows, so VTH alone
        cannot centre it. The replica is in the drawn ``amp_ota``. Three attempts on the
        comparator are recorded in ``doc/attempts/threshold_*.md`` (loads of four and of two
@@ -307,8 +307,8 @@ scratch runs outside CI, which ``doc/failures.md`` names.
    * - E5
      - The decision budget was met by 3 uV at ff_hot, where the CAL gain is lowest.
      - moderate
-     - Not fixed, and now missed at ff_hot (-0.49 mV) and by 2 uV at ss_cold (+0.352 mV,
-       clean-clone CI run of commit bc5e74e): the decision filter's lag on the
+     - Not fixed, and now missed at ff_hot (-0.49 mV) and by 1 uV at ss_cold (+0.351 mV,
+       clean-clone CI run of commit 9ff0366): the decision filter's lag on the
        bench's steep tail and the 1 fF estimate from CAL onto one hold moved the mean by
        about -0.2 mV. The random part is the auto-zero stage's offset against the second
        stage's, over the CAL gain. Three configurations are recorded in
@@ -320,7 +320,7 @@ scratch runs outside CI, which ``doc/failures.md`` names.
      - serious
      - Printed as figures: the trimmed code and the second peak over VTH for the 200 and
        100 ns pairs. A threshold that follows the code is left for later. With VTH raised
-       to 13.6 mV for the threshold row the margin at ss_cold fell to 1.49 mV, which is
+       to 13.6 mV for the threshold row the margin at ss_cold fell to 1.48 mV, which is
        on the pending list.
      - ``frontend.trim_code``, ``frontend.avalanche_200_second_over_vth_mv``,
        ``frontend.avalanche_100_second_over_vth_mv``; ``pair_margin`` on the pending list
@@ -391,6 +391,19 @@ scratch runs outside CI, which ``doc/failures.md`` names.
        datasheet asks for at least 10 us of reset after the supply and bias are up.
      - ``calibration`` row (ff_hot, RQ CD 0.7); the reset checks of
        ``tests/logic/pzcal_tb.sv``
+   * - CI
+     - A clean-clone CI run of commit c9b6abf on a machine under extra load took 88 minutes
+       and ended SIGNOFF FAIL: the model bench passed its 15-minute limit at every corner,
+       and the counting fault then had nothing to catch. CI aims at about 30 minutes.
+     - serious
+     - Partly fixed. The model bench was split into ``model`` and ``yield`` (the counting
+       fault aims at ``model``), and each bench's limit was set from its time under load.
+       Step caps (``doc/step_caps.md``), a decision search centred on a prediction of the
+       flip, the yield's draws searched to 78.2 uV, quiet threshold runs stopped once OUTA
+       is under VTH, and a digital bench clock brought the clean-clone CI run from 42.9
+       minutes (commit a1a52fa) to 31.9 (commit 9ff0366), nothing dropped. The 30 minute
+       aim is not met; most of what is left is the specification's own samples.
+     - every clean-clone CI run (README, its time and the time of each bench)
 
 Planted faults
 --------------

@@ -27,8 +27,8 @@ DECISION_DRAWS = 20
 # 4.0 runs a draw against 5.8 (the search replayed on the 63 flips of the clean-clone CI run
 # of commit a1a52fa). Only the sigmas are taken from them; taking the bracket's midpoint adds
 # about (78.2 uV)^2 / 12 to each variance at most, 3 % on the smallest offset sigma (0.091 mV
-# at tt), to the safe side. In a clean-clone CI run of this search the offset sigmas came
-# out 1.6 % (tt, ss_cold) and 6.3 % (ff_hot) above those of the 19.5 uV draws of commit
+# at tt), to the safe side. In the clean-clone CI run of commit 9ff0366 the offset sigmas
+# came out 1.6 % (tt, ss_cold) and 6.3 % (ff_hot) above those of the 19.5 uV draws of commit
 # a1a52fa's run, 0.093, 0.130 and 0.203 mV, and every yield stayed at 100 %.
 DECISION_RESOLUTION = "78.2u"
 YIELD_TRIALS = 1000

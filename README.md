@@ -45,8 +45,8 @@ references and the SPAD on the board ground.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit bc5e74e on 2026-12-24 (`.ci/run`
-with an empty HOME, 45.9 min on 8 cores with nothing else of this project running, exit 0),
+The figures below come from the clean-clone CI run of commit 9ff0366 on 2026-12-25 (`.ci/run`
+with an empty HOME, 31.9 min on 8 cores with nothing else of this project running, exit 0),
 read from the `report.json` and `spec/values.csv` of `signoff run signoff/quench.toml`
 there. pzc, amp_ota and amp_feedback are simulated from their extracted layouts (Magic,
 capacitance only) in every bench. The comparator, decoupling, injector, bias and standard cells
@@ -57,14 +57,14 @@ estimates too. The worst corner is given, with mismatch where the row asks for i
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | `frontend` |
-| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner; the second peaks 1.49 mV over VTH at OUTA at ss_cold | `frontend` |
+| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner; the second peaks 1.48 mV over VTH at OUTA at ss_cold | `frontend` |
 | Pairs, test charges 200 ns apart | under 5 % | 0.94 % (tt) | `frontend` |
-| Stretch: pairs at 100 ns | 2 pulses, under 5 % | 1 pulse at ss_cold (missed), 2.48 % (ss_cold) | `frontend` |
+| Stretch: pairs at 100 ns | 2 pulses, under 5 % | 1 pulse at ss_cold (missed), 2.61 % (ss_cold) | `frontend` |
 | Timing, avalanche to output edge | under 6 ns | 5.78 ns (ss_cold), 4.70 ns (tt), 4.11 ns (ff_hot) | `frontend` |
 | Calibration, RQ CD 0.7 and 1.3, 5 samples | zero within 35 % | 12.1 % worst (ss_cold, RQ CD 0.7, sample 5, at the array's fastest code) | `calibrate`, with mismatch |
 | Calibration time | under 20 us | 17.1 us worst | `calibrate`, with mismatch |
 | Calibration, reset 0.1, 0.45, 0.48 us after an avalanche | 35 %, 20 us | 1.5 %, 18.6 us (tt) | `calibrate` |
-| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.49 to +0.17 mV (ff_hot), -0.16 to +0.35 mV (ss_cold), -0.29 to +0.27 mV (tt) | `decision`, with mismatch |
+| Decision, 20 samples | within 1.2 mV, 3 sigma | -0.49 to +0.18 mV (ff_hot), -0.15 to +0.35 mV (ss_cold), -0.28 to +0.27 mV (tt) | `decision`, with mismatch |
 | Threshold at mid code, 20 samples | 65 to 135 mV, 3 sigma | 80.4 to 123.6 mV (tt), 88.8 to 127.8 mV (ss_cold), 68.7 to 120.7 mV (ff_hot) | `threshold`, with mismatch |
 | Power at 1.2 V, 27 C, tt | under 3.5 mA | 2.38 mA | `power` |
 | Fast pole at codes 0 and 31 | 20 to 35 ns | 21.9 ns (ff_hot) to 31.6 ns (ss_cold) | `network` |
@@ -79,7 +79,7 @@ estimates too. The worst corner is given, with mismatch where the row asks for i
 | Calibration yield, 1000 trials at each RQ CD 0.7, 1.0 and 1.3 (project row) | at least 99.7 % within 35 % by 20 us | 100 % (tt), 100 % (ss_cold), 100 % (ff_hot) | model with the offset and noise of 20 `decision` draws, `yield` |
 | Model against transistors, OUTA residue 400 ns after an avalanche 8 codes off the compensating one (project row) | within 15 % | 4.1 % (ff_hot) | model and transistors, `model` |
 | Comparator headroom, counting, auto-zero and CAL (project row) | at least 50 mV | 52.1 mV (ss_cold), 71.0 mV (ff_hot), 91.9 mV (tt) | `headroom` |
-| Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.49 to +0.17 mV (ff_hot) and +0.352 mV (ss_cold), missed and pending; -0.29 to +0.27 mV (tt) | `decision`, with mismatch |
+| Decision residual against its design budget (project row) | within 0.35 mV, 3 sigma | -0.49 to +0.18 mV (ff_hot) and +0.351 mV (ss_cold), missed and pending; -0.28 to +0.27 mV (tt) | `decision`, with mismatch |
 | Noise at the decision (project row) | at most 0.3 mV, 3 sigma | 0.22 mV (ss_cold), 0.22 mV (ff_hot), 0.20 mV (tt) | `decision`, an estimate from `.noise` |
 | Auto-zero range, VTH 5 mV either side of its level (project row) | D1 - D2 within 1 mV | 0.45 mV (ff_hot), 0.43 mV (ss_cold), 0.25 mV (tt) | `az_range` |
 
@@ -100,7 +100,7 @@ with the digits of its length swapped (`headroom`, -60.4 mV at ss_cold). They ar
 `signoff run signoff/quench.toml` ends SIGNOFF OPEN. What is open is in `signoff/pending`,
 which CI prints:
 
-- `decision_budget`: the residual after auto-zero reaches -0.49 mV at ff_hot and +0.352 mV at
+- `decision_budget`: the residual after auto-zero reaches -0.49 mV at ff_hot and +0.351 mV at
   ss_cold against the 0.35 mV the calibration is designed to. Its mean at ff_hot is -0.16 mV, mostly the
   decision filter's lag on the steep tail of the bench's code 8, and its spread is the
   auto-zero stage's offset against the second stage's over a CAL gain of 22. The calibration
@@ -112,7 +112,7 @@ which CI prints:
   The three timing attempts and three threshold attempts are in `doc/attempts/`; none reached
   its aim.
 - `pair_margin`: the 200 ns pair is counted at every corner, but at ss_cold its second
-  avalanche peaks only 1.49 mV over VTH at OUTA, less than two sigmas of the offset there,
+  avalanche peaks only 1.48 mV over VTH at OUTA, less than two sigmas of the offset there,
   for the same reason as the timing.
 - `headroom_margin`: the comparator's auto-zero stage keeps 52.1 mV over its vdsat at ss_cold,
   only 2.1 mV over the 50 mV rule, with nothing left for its layout.
@@ -137,22 +137,32 @@ ss_cold in the CI run above), so with the comparator's fixed threshold at OUTA a
 times as large to count, and arrivals on a pad that has not recovered from the one before are
 lost.
 
-The CI run above took 45.9 minutes on 8 cores: 39.7 minutes of quench's spec check, 4.4 of its
-planted faults and under 2 for the build, the tests and the two drawn blocks. The clean-clone
-CI run of commit f443b59, before the benches' step caps (`doc/step_caps.md`) and the yield
-bench's four draws at a time, took 47.1 minutes. Against that run a threshold draw took 48 s
-on average instead of 58 s, a decision run 63 s instead of 58 s, and the planted faults 262 s
-instead of 390 s, but the benches that
-did not change ran slower (a `calibrate` run 155 s instead of 100 s, a `frontend` corner 389 s
-instead of 285 s), so this machine ran slower under load than in that run. On it, eight copies
-of one decision draw side by side take 75 to 93 s each, against 57 s for one alone. The clean-clone CI run
-of commit 0b986d0, which changes only documents and comments after bc5e74e, ended exit 0 in
-42.3 minutes (spec check 36.5, planted faults 4.3) with the same values in every row. The run
-times of the first run's spec check added up to 295 minutes, which at eight at a time is about 37 minutes
-at this speed, so the aim of about 30 minutes for the whole of CI is not met.
-Most of it is the specification's samples: 60 decision draws (66 min), 60 threshold draws
-(48 min) and 33 calibration runs (85 min), and the yield bench (44 min over its three corners,
-most of it in its 20 decision draws at each).
+The CI run above took 31.9 minutes on 8 cores: 26.5 minutes of quench's spec check, 3.9 of its
+planted faults and under 2 for the build, the tests and the two drawn blocks, 1.9 minutes over
+the aim of about 30 minutes for the whole of CI. The clean-clone CI run of commit a1a52fa
+took 42.9 minutes (spec check 37.1, planted faults 4.0). Four changes since then took the time
+down without dropping a run:
+
+- The `decision` bench centres its search on a prediction of the flip from its first run, with
+  the old bisection over +-5 mV kept as its fallback: 5.9 transient runs a draw instead of 7.1.
+  Its offsets moved by at most 15.6 uV, within the search's 19.5 uV, and the rows' 3-sigma
+  bounds by at most 7 uV (against the clean-clone CI run of commit a1a52fa).
+- The `yield` bench's 20 draws at each corner, the same draws as the `decision` bench's, end
+  that search at 78.2 uV, in 4.0 runs a draw. The sign-off tool runs each bench apart and
+  gives no bench another's figures, so the draws are made twice.
+- A `threshold` run that does not count stops once OUTA is under VTH 50 ns after the trigger,
+  instead of at 400 ns. Every threshold value stayed the same.
+- The logic's 10 MHz bench clock is a digital oscillator, so the solver no longer steps through
+  its ramps. A `calibrate` run takes 0.85 times the time, with the same codes and zero errors and
+  calibration times 0.5 ns shorter.
+
+The wall times of the spec check's runs add up to 202 minutes, against 268 in the run of commit
+a1a52fa: `calibrate` 56.3 (78.0), `decision` 49.5 (61.1), `threshold` 29.4 (39.9), `yield` 27.9
+(42.4), `model` 14.1 (15.6) and `frontend` 13.7 (19.2) minutes, each run's time read from its
+run folder as the time between its command file and the last write of its log. `yield` and `model` run several
+ngspice processes at once inside one run, so their sums are wall times, not processor time. Most
+of what is left is the specification's own samples: 33 calibration runs, 60 decision draws and
+60 threshold draws.
 
 How the design got here, with the runs behind each change, is in `doc/failures.md`, and the
 findings of the design reviews with the test that covers each are in `doc/design_review.rst`.

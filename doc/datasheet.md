@@ -117,7 +117,7 @@ analog chain without counting, and the pair figures below use them.
 
 ## Electrical characteristics
 
-The figures come from the clean-clone CI run of commit bc5e74e on 2026-12-24 (`.ci/run` with an
+The figures come from the clean-clone CI run of commit 9ff0366 on 2026-12-25 (`.ci/run` with an
 empty HOME, exit 0), read from `build/signoff/quench/spec/values.csv` and the run folders of
 `signoff run signoff/quench.toml` there. Typ is the tt corner. Min and Max are the least and
 greatest over the three sign-off corners, with mismatch where the condition names samples.
@@ -131,11 +131,11 @@ table.
 | Miscounted avalanches | after calibration from reset, burst of 12 avalanches | 0 | 0 | 0 | events | extracted, `frontend` |
 | Pulses for two avalanches 200 ns apart | after calibration | 2 | 2 | 2 | pulses | extracted, `frontend` |
 | Pulses for two avalanches 100 ns apart | after calibration | 1 (ss_cold) | 2 | 2 | pulses | extracted, `frontend` |
-| Second avalanche peak over VTH at OUTA, 200 ns pair | after calibration, at the trimmed code | 1.49 (ss_cold) | 9.86 | 25.06 (ff_hot) | mV | extracted, `frontend` |
-| Second avalanche peak over VTH at OUTA, 100 ns pair | same | -1.27 (ss_cold) | 3.27 | 11.95 (ff_hot) | mV | extracted, `frontend` |
+| Second avalanche peak over VTH at OUTA, 200 ns pair | after calibration, at the trimmed code | 1.48 (ss_cold) | 9.86 | 25.06 (ff_hot) | mV | extracted, `frontend` |
+| Second avalanche peak over VTH at OUTA, 100 ns pair | same | -1.27 (ss_cold) | 3.27 | 11.80 (ff_hot) | mV | extracted, `frontend` |
 | Trimmed code | calibration from reset, nominal SPAD | 3 (ss_cold) | 9 | 19 (ff_hot) |  | extracted, `frontend` |
-| Second amplifier peak off the first, test charges 200 ns apart | after calibration | 0.64 (ss_cold) | 0.94 | 0.94 (tt) | % | extracted, `frontend` |
-| Second amplifier peak off the first, test charges 100 ns apart | after calibration | 1.28 (ff_hot) | 2.03 | 2.48 (ss_cold) | % | extracted, `frontend` |
+| Second amplifier peak off the first, test charges 200 ns apart | after calibration | 0.49 (ss_cold) | 0.94 | 0.94 (tt) | % | extracted, `frontend` |
+| Second amplifier peak off the first, test charges 100 ns apart | after calibration | 1.16 (ff_hot) | 1.65 | 2.61 (ss_cold) | % | extracted, `frontend` |
 | Avalanche trigger to OUT edge | worst avalanche, 1 us after the previous one | 4.11 (ff_hot) | 4.70 | 5.78 (ss_cold) | ns | extracted, `frontend` |
 | Trigger to OUTA crossing VTH | same avalanche | 2.40 (ff_hot) | 2.56 | 3.83 (ss_cold) | ns | extracted, `frontend` |
 | OUTA crossing VTH to OUT edge | same avalanche | 1.71 (ff_hot) | 2.14 | 2.14 (tt) | ns | extracted, `frontend` |
@@ -147,11 +147,11 @@ table.
 | Reset release to done | RQ CD 0.7 and 1.3, 5 samples | 16.4 | 17.1 | 17.1 | us | extracted with mismatch, `calibrate` |
 | Trimmed zero against the pad pole | reset 0.1, 0.45 and 0.48 us after an avalanche |  | 1.53 |  | % | extracted, `calibrate` (tt only) |
 | Reset release to done | reset 0.1, 0.45 and 0.48 us after an avalanche | 18.2 |  | 18.6 | us | extracted, `calibrate` (tt only) |
-| Residual calibration offset at OUTA, 3-sigma bounds | after auto-zero, 20 samples | -0.49 (ff_hot) | -0.29 to +0.27 | +0.35 (ss_cold) | mV | extracted with mismatch, `decision` |
+| Residual calibration offset at OUTA, 3-sigma bounds | after auto-zero, 20 samples | -0.49 (ff_hot) | -0.28 to +0.27 | +0.35 (ss_cold) | mV | extracted with mismatch, `decision` |
 | Noise at the decision, at OUTA, 3 sigma | estimate from `.noise` | 0.20 (tt) | 0.20 | 0.22 (ss_cold) | mV | extracted, `decision` |
 | Auto-zero null, D1 - D2 | VTH 5 mV either side of its level | 0.25 (tt) | 0.25 | 0.45 (ff_hot) | mV | extracted, `az_range` |
 | Calibration yield | 1000 trials at each RQ CD 0.7, 1.0 and 1.3, zero within 35 % by 20 us | 100 | 100 | 100 | % | model, `yield` |
-| Worst trimmed zero over those trials | same | 13.6 (tt) | 13.6 | 22.6 (ss_cold) | % | model, `yield` |
+| Worst trimmed zero over those trials | same | 17.7 (tt) | 17.7 | 28.0 (ss_cold) | % | model, `yield` |
 | Supply current | 1.2 V, 27 C, idle in count mode |  | 2.38 |  | mA | extracted, `power` (tt only) |
 | Fast pole | codes 0 and 31 | 21.9 (ff_hot) | 26.5 | 31.6 (ss_cold) | ns | extracted, `network` |
 | Zero over the loaded pad pole | code 0 | 0.27 (ff_hot) | 0.43 | 0.63 (ss_cold) | x | extracted, `network` |
@@ -179,16 +179,16 @@ the holds plus the first stage's noise while CAL is high, each counted from 200 
 The calibration yield is the logic's own search (`rtl/pzcal.sv`) around the real-number model,
 with a decision offset drawn per trial and a decision noise drawn per decision. Their sigmas
 come from 20 mismatch draws of the `decision` bench that the `yield` bench makes at the same
-corner, the decision row's own count: an rms offset of 0.091, 0.128, 0.191 mV and an rms noise
-of 0.068, 0.073, 0.073 mV (tt, ss_cold, ff_hot). The rms offset includes the mean, so it is
-larger than the decision row's sigma (0.094, 0.085, 0.110 mV) where the mean is far from zero.
-Every one of the 3000 trials at each corner trims within 35 % by 20 us; the worst ends 22.6 %
-off the pad pole (ss_cold).
+corner, the decision row's own count, with their search ended at 78.2 uV: an rms offset of
+0.093, 0.130, 0.203 mV and an rms noise of 0.068, 0.073, 0.073 mV (tt, ss_cold, ff_hot). The
+rms offset includes the mean, so it is larger than the decision row's sigma (0.091, 0.083,
+0.112 mV) where the mean is far from zero. Every one of the 3000 trials at each corner trims
+within 35 % by 20 us; the worst ends 28.0 % off the pad pole (ss_cold).
 
 ## Typical curves
 
 Every curve is drawn by a script in `tools/` from what a bench wrote in its run folder of the
-clean-clone CI run of commit bc5e74e (`build/signoff/quench/` of that run, pzc and amp
+clean-clone CI run of commit 9ff0366 (`build/signoff/quench/` of that run, pzc and amp
 extracted). `make datasheet` draws them all again from the sign-off run in
 `build/signoff/quench/`, so `make signoff` must run first. The footer of each picture names the
 script and the folder that it read.

@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix that the
 
 **OUT toggles at the end of auto-zero at ff_hot.** In the `frontend` bench of the clean-clone CI run of commit a9d8d07 (pzc and amp extracted), OUT rose 11 to 20 times, each within 30 ns of the one before, in five bursts of 130 to 220 ns during the calibration at ff_hot, ending at 6.0, 9.1, 12.0, 15.0 and 18.0 us (rising edges read from the bench's waveform table; an earlier run of the same design placed them at the ends of the auto-zeros), and not at tt or ss_cold. In auto-zero the loop balances D1 and D2, so the second stage and the inverters rest on their trip point, and hysteresis is held off there (E13). The path that sustains it is the output's own switching through the bond wires. Two `signoff sim` runs of the `frontend` bench at ff_hot (pzc and amp extracted, comparator on its schematic), stopped at 7 us, on the tree of commit ec335fc with the comparator's internal nodes saved and nothing else changed, show it: with the bench's 1 nH and 0.2 Ohm bond wires OUT rose 12 times from 5.886 to 6.045 us, inside the auto-zero from 5.551 to 6.051 us, and each edge moved D1 - D2 by about 1 mV while the loop held it within 1 mV of balance; with the bond wires set to 1 pH and 1 mOhm, OUT did not rise in that auto-zero at all (rising edges at 0.115, 3.304, 5.574, 6.304 and 6.580 us only). The holds' difference at the end of that auto-zero was 55.663 mV against 55.668 mV on the ideal supply, so the toggling moves the stored null by 5 uV on the holds. The `decision` bench runs on an ideal supply, so its offsets leave that out. The logic keeps its capture flop cleared until a cycle after auto-zero ends, so no pulse is counted and the decisions are unaffected (trimmed code 19 in that run, calibrate row met). Not fixed: the datasheet's pin table describes it. A counted output gated off while AZ or CAL is high (E12), or a supply of its own for the output driver, would take the output's current out of the loop; neither is built.
 
-**Decision budget over by 2 uV at ss_cold after the step cap.** The `decision` bench's upper 3-sigma bound at ss_cold was 0.349 mV against the project's 0.35 mV (clean-clone CI run of commit a9d8d07), met by a hair. With the transient step capped at 2 ns instead of 1 ns (`doc/step_caps.md`), which moves single draws by a few uV within the search's 19.5 uV resolution, the clean-clone CI run of commit bc5e74e gave 0.352 mV (20 samples, pzc and amp extracted, comparator on its schematic). The cause is the budget itself, not the cap: the mean there is +0.10 mV and the sigma 0.085 mV, the auto-zero stage's offset against the second stage's over the CAL gain. Not fixed: the row was already on the pending list for ff_hot, and its reason now names ss_cold too.
+**Decision budget over by 2 uV at ss_cold after the step cap.** The `decision` bench's upper 3-sigma bound at ss_cold was 0.349 mV against the project's 0.35 mV (clean-clone CI run of commit a9d8d07), met by a hair. With the transient step capped at 2 ns instead of 1 ns (`doc/step_caps.md`), which moves single draws by a few uV within the search's 19.5 uV resolution, the clean-clone CI run of commit bc5e74e gave 0.352 mV (20 samples, pzc and amp extracted, comparator on its schematic). The cause is the budget itself, not the cap: the mean there is +0.10 mV and the sigma 0.085 mV, the auto-zero stage's offset against the second stage's over the CAL gain. Not fixed: the row was already on the pending list for ff_hot, and its reason now names ss_cold too. The search centred on a prediction of the flip (commit 9ff0366), whose final brackets lie elsewhere within the same resolution, gave 0.351 mV there in the clean-clone CI run of commit 9ff0366.
 
 **Auto-zero range lost with a 1 mA first stage.** A threshold attempt raised the comparator's first-stage tail from 700 uA to 1 mA, with loads of four times the area, so that the offsets behind the pair are divided by more gm. The auto-zero loop then left D1 - D2 at 12.4 mV with VTH 5 mV off its level at ss_cold (`az_range`, limit 1 mV): the 180 uA auxiliary tail covers a smaller input-referred offset against the larger first stage. The threshold bounds did not move beyond their sampling error either, so the change was not kept (`doc/attempts/threshold_3.md`). A larger first stage needs the auxiliary tail scaled with it, and the present 180 uA tail already leaves the auto-zero stage only 52.1 mV over its vdsat at ss_cold (`headroom_margin`); a larger one was not run.
 
@@ -153,9 +153,13 @@ From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided 
 
 **The drawn amplifier leaves were simulated from their schematics.** With `ip/amp.spice` given through `[spice] include`, the sign-off tool did not see that the benches use amp_ota and amp_feedback, and the network bench stopped on an unknown subcircuit. Fixed by splitting the amplifier into `ip/amp.spice` (the level above) and one file for each leaf, with every bench including `ip/amp.spice` itself.
 
-**The decision bench's step bracket was too narrow for the tails.** At code 8 the avalanche's own tail at the sample is -1.3 mV (ss_cold) to +2.2 mV (ff_hot), so a +-3 mV bracket of the step left too little room for the mismatch samples. The bracket is +-5 mV, bisected in 9 steps to 20 uV.
+**The decision bench's step bracket was too narrow for the tails.** At code 8 the avalanche's own tail at the sample is -1.3 mV (ss_cold) to +2.2 mV (ff_hot), so a +-3 mV bracket of the step left too little room for the mismatch samples. The bracket is +-5 mV, bisected in 9 steps to 20 uV. That bisection is now the fallback of a search centred on a prediction of the flip from the first run (`benches/decision.sp`), which took 5.9 runs a draw against 7.1 on the 63 flips of the clean-clone CI run of commit a1a52fa.
 
 **An operating point that depended on the draw.** On other seeds than the project's, one ss_cold draw in 20 and one in 60 of the `threshold` bench needed source stepping, and one lost its value with 'Timestep too small; trouble with node vcm' (design review E13). The bench auto-zeroed with HYST high, and with OUT high the hysteresis source closed a positive loop through the auto-zero stage, so draws whose offset fell inside the hysteresis window had two operating points. Nodesets for the comparator and amplifier did not help. Fixed at the cause: the bench holds HYST low during its start-up auto-zero as the logic does, and the comparator holds hysteresis off while its auxiliary pair is steered in. The runs are in `doc/operating_point.md`, and `make op-seeds` repeats the seed that failed.
+
+**The first stop for quiet threshold runs changed the figures and did not stop.** It read OUTA against VTH through a B source, and resumed any run that ended early and had OUT high at any time. The B source added a node, which moved the timestep grid, so one ff_hot draw's threshold moved by 0.08 mV (60 draws against the clean-clone CI run of commit a1a52fa). OUT is high at the start of the run, before auto-zero ends, so every quiet run was resumed 20 ns. Fixed: the stop compares the two nodes directly (`stop when v(xcore.outa) < v(vth)`), and the bench resumes only a run whose last OUT is high. All 60 thresholds then matched that run.
+
+**The digital bench clock first ran half a period late.** With `init_phase=180` the d_osc rose at 100 ns, not 50 ns, and a calibrate run ended 49 ns later than with the analog clock. In d_osc, phase 0 rises half a period after time zero. Fixed: `init_phase=-1.836`, the 0.51 ns at which the analog clock crossed the bridge's threshold.
 
 ## Model
 

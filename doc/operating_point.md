@@ -77,3 +77,22 @@ would have to give depends on the draw while HYST is high in auto-zero.
 
 The `power` bench and the model's `core_circuit.spice` and `amplifier.sp` also auto-zero with
 HYST high. They have not been changed or rerun here.
+
+## 'Too many iterations without convergence' at the first stop
+
+Every `calibrate` and `threshold` log prints `doAnalyses: Too many iterations without
+convergence` where the transient first stops on its own `stop when` condition, followed by `tran
+simulation interrupted`; a later stop in the same log prints `doAnalyses: pause requested`
+instead. In the clean-clone CI run of commit 9ff0366 it is in all 33 `calibrate` and all 60
+`threshold` logs, and in none of the `decision`, `frontend`, `az_range` or `headroom` logs, whose
+transients run to their end. All 165 of those logs show the operating point found by dynamic
+gmin stepping, none by source stepping.
+
+It is a message left over from the operating point, not a failure of the transient. When plain
+Newton iteration does not converge at the operating point, ngspice's `NIiter` stores 'Too many
+iterations without convergence' as its pending error message (it does so outside a transient
+only) and gmin stepping then finds the point. Nothing reads that message until the first pause,
+where it is printed in place of 'pause requested', and the second pause prints 'pause requested'
+again. Where the message is stored was read in ngspice's `niiter.c`; that the pause prints it
+is what the logs above show, and the code that prints it was not read. Each of those runs goes
+on past the stop, and its figures are read after it.

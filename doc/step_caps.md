@@ -21,7 +21,8 @@ other).
 
 The search ends on a bracket of 19.5 uV, so moves of a few uV are within its own
 resolution. Draw 1 alone took 64.8 s (48,843 Newton iterations) with the 1 ns cap and
-56.6 s (39,416) with the 2 ns cap. The yield bench's 20 draws run the same deck.
+56.6 s (39,416) with the 2 ns cap. The yield bench's 20 draws run the same deck, with the search
+ended at 78.2 uV (`tools/model_bench.py`).
 
 ## threshold (ss_cold, draws 1 to 4), threshold in mV
 

@@ -27,7 +27,7 @@ The bench reads these from its three decks and writes them to `model_parameters.
 | `pad_rest_v`, `tau_rise_ns` | one avalanche on the core at the trimmed code (`core_transient.sp`) |
 | `delay_ns` | same run, from OUTA crossing the rising trip to OUT at half the supply |
 | `threshold_v` | bisection of the avalanche size on the core at the trimmed code (`core_transient.sp`), OUTA peak over its rest |
-| `offset_sigma_v`, `noise_sigma_v` | rms of `offset_mv` and of `noise_mv_est` over 20 mismatch draws of the decision bench (`benches/decision.sp`, seeds 1 to 20), in the `yield` bench only |
+| `offset_sigma_v`, `noise_sigma_v` | rms of `offset_mv` and of `noise_mv_est` over 20 mismatch draws of the decision bench (`benches/decision.sp`, seeds 1 to 20, its search ended at 78.2 uV rather than 19.5 uV), in the `yield` bench only |
 
 Every parameter must be given exactly once. An unknown name, a repeated one or a missing one stops the model with an error, so no figure falls back to a default. The mismatch draws run on the kit's mismatch sections of the corner's models, with their own seeds.
 
@@ -69,7 +69,7 @@ Three benches of `signoff/quench.toml` run `tools/model_bench.py` from the proje
 signoff sim signoff/quench.toml model --corner ss_cold -j 2
 ```
 
-They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). The `model` and `logic` benches run two ngspice processes at once and the `yield` bench four, beside the build of their testbenches, and the `model` bench runs its model runs two at a time. Beside one or two other bench runs, `model` took 2.4 minutes at ss_cold (the tree of commit 9ff3f20 with the residue deck capped, `doc/step_caps.md`) and 2.3 minutes at tt (commit 1d1e031), and `yield` 6.5 minutes at tt (commit 1d1e031), and `logic` took 2.6 minutes alone on commit bc5e74e. In the clean-clone CI run of commit bc5e74e, on 8 cores beside the other benches, `model` took 5.9 to 6.3 minutes per corner, `logic` 6.6 and `yield` 14.1 to 15.0, most of it in its 20 decision draws.
+They need ngspice, Verilator (counting and yield) and Icarus (calibration testbench). The `model` and `logic` benches run three ngspice processes at once and the `yield` bench four, beside the build of their testbenches, and the `model` bench runs its model runs two at a time. Beside one or two other bench runs, `model` took 2.4 minutes at ss_cold (the tree of commit 9ff3f20 with the residue deck capped, `doc/step_caps.md`) and 2.3 minutes at tt (commit 1d1e031), and `yield` 6.5 minutes at tt (commit 1d1e031), and `logic` took 2.6 minutes alone on commit bc5e74e. `yield` took 4.4 minutes alone at tt on commit 9ff0366, its 20 draws searched to 78.2 uV. In the clean-clone CI run of commit 9ff0366, on 8 cores beside the other benches, `model` took 4.6 to 4.8 minutes per corner, `logic` 5.4 and `yield` 9.1 to 9.5, most of it in its 20 decision draws.
 
 The `model` bench prints:
 
