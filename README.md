@@ -139,7 +139,9 @@ lost.
 
 The CI run above took 31.9 minutes on 8 cores: 26.5 minutes of quench's spec check, 3.9 of its
 planted faults and under 2 for the build, the tests and the two drawn blocks, 1.9 minutes over
-the aim of about 30 minutes for the whole of CI. The clean-clone CI run of commit a1a52fa
+the aim of about 30 minutes for the whole of CI. The clean-clone CI run of commit f6d3d75, which
+changes only documents and comments after it, took 33.3 minutes (spec check 27.8, planted faults
+3.9) with the same values in every row. The clean-clone CI run of commit a1a52fa
 took 42.9 minutes (spec check 37.1, planted faults 4.0). Four changes since then took the time
 down without dropping a run:
 
