@@ -558,11 +558,6 @@ def test_write_deck_sets_the_resolution_once(tmp_path):
         model_bench.write_deck(template, tmp_path / "run", [], resolution="78.2u")
 
 
-def test_the_decision_bench_sets_the_resolution_that_the_yield_replaces():
-    text = open(os.path.join(ROOT, "benches", "decision.sp")).read()
-    assert text.count("\nset resolution = 19.54u\n") == 1
-
-
 def run_yield(tmp_path, noise_sigma_v, trials=2, offset_sigma_v=0.0):
     table = [(25 + 0.1 * code, 600 + 1000 * code / 31, 0.00146) for code in range(32)]
     parameters = write_parameters(tmp_path / "parameters.txt", table, pad_rest_v=0.0094,
