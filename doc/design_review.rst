@@ -321,7 +321,9 @@ scratch runs outside CI, which ``doc/failures.md`` names.
      - Printed as figures: the trimmed code and the second peak over VTH for the 200 and
        100 ns pairs. A threshold that follows the code is left for later. With VTH raised
        to 13.6 mV for the threshold row the margin at ss_cold fell to 1.48 mV, which is
-       on the pending list.
+       on the pending list. Under mismatch at ss_cold some samples lose the second
+       avalanche at the trimmed code, so the pair row's 2 pulses hold for nominal devices
+       only (``doc/failures.md``).
      - ``frontend.trim_code``, ``frontend.avalanche_200_second_over_vth_mv``,
        ``frontend.avalanche_100_second_over_vth_mv``; ``pair_margin`` on the pending list
    * - E7

@@ -2,11 +2,11 @@
 
 quench is a photon-counting front end on IHP SG13G2. It takes the sense pad of a passively
 quenched SPAD and gives one clean digital pulse per avalanche. The pad recovers with a time
-constant near 1 us, yet two avalanches 200 ns apart are resolved, because an on-chip zero
-cancels the pad's recovery pole. The zero is a 5-bit capacitor array that the calibration
-logic trims at start-up by a successive-approximation search, one decision per avalanche.
-The circuits are hand-written SPICE on the kit's sg13_lv devices, for 1.08 to 1.32 V and
--20 to 85 C.
+constant near 1 us, yet two avalanches 200 ns apart are resolved with nominal devices at
+every corner, because an on-chip zero cancels the pad's recovery pole. The zero is a 5-bit
+capacitor array that the calibration logic trims at start-up by a successive-approximation
+search, one decision per avalanche. The circuits are hand-written SPICE on the kit's sg13_lv
+devices, for 1.08 to 1.32 V and -20 to 85 C.
 
 The datasheet, with the pins, operating conditions and typical curves, is `doc/datasheet.md`.
 
@@ -57,7 +57,7 @@ estimates too. The worst corner is given, with mismatch where the row asks for i
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Function, typical and every corner | 0 miscounted avalanches | 0 at tt, ss_cold and ff_hot | `frontend` |
-| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner; the second peaks 1.48 mV over VTH at OUTA at ss_cold | `frontend` |
+| Pairs, avalanches 200 ns apart | 2 pulses | 2 at every corner with nominal devices. At ss_cold some mismatch samples lose the second. | `frontend` |
 | Pairs, test charges 200 ns apart | under 5 % | 0.94 % (tt) | `frontend` |
 | Stretch: pairs at 100 ns | 2 pulses, under 5 % | 1 pulse at ss_cold (missed), 2.61 % (ss_cold) | `frontend` |
 | Timing, avalanche to output edge | under 6 ns | 5.78 ns (ss_cold), 4.70 ns (tt), 4.11 ns (ff_hot) | `frontend` |
@@ -111,9 +111,10 @@ which CI prints:
   the trimmed code attenuates the edge about 26 times, so OUTA rises slowly through VTH.
   The three timing attempts and three threshold attempts are in `doc/attempts/`; none reached
   its aim.
-- `pair_margin`: the 200 ns pair is counted at every corner, but at ss_cold its second
-  avalanche peaks only 1.48 mV over VTH at OUTA, less than two sigmas of the offset there,
-  for the same reason as the timing.
+- `pair_margin`: the 200 ns pair is counted at every corner with nominal devices, but at
+  ss_cold its second avalanche peaks only 1.48 mV over VTH at OUTA, less than two sigmas of
+  the offset there, so samples under mismatch there do lose it at the code that calibration
+  finds. The cause is the same as the timing's.
 - `headroom_margin`: the comparator's auto-zero stage keeps 52.1 mV over its vdsat at ss_cold,
   only 2.1 mV over the 50 mV rule, with nothing left for its layout.
 - `crossings`: at two crossings of the corner ranges, ff_hot at 1.08 V and ff_hot with wcs

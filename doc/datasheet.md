@@ -4,9 +4,10 @@ quench is a photon-counting front end for a passively quenched SPAD on IHP SG13G
 SPAD's anode (the sense pad, returned to ground by the quench resistor RQ) and gives one digital
 pulse on OUT for every avalanche. The pad recovers with a time constant near 1 us, but two
 avalanches 200 ns apart still give two pulses, because an on-chip zero cancels the pad's recovery
-pole. The zero is a 5-bit capacitor array that the calibration logic (`pzcal`) trims at start-up,
-one successive-approximation decision per avalanche. After calibration the code holds, and the
-front end counts against the threshold reference VTH with hysteresis on.
+pole. At ss_cold some mismatch samples lose the second one. The zero is a 5-bit capacitor array
+that the calibration logic (`pzcal`) trims at start-up, one successive-approximation decision per
+avalanche. After calibration the code holds, and the front end counts against the threshold
+reference VTH with hysteresis on.
 
 The analog core is hand-written SPICE on the kit's sg13_lv devices. The network (`pzc`) and the
 amplifier (`amp_ota`, `amp_feedback`) are drawn, and their extracted netlists (capacitance only)
@@ -129,7 +130,7 @@ table.
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Miscounted avalanches | after calibration from reset, burst of 12 avalanches | 0 | 0 | 0 | events | extracted, `frontend` |
-| Pulses for two avalanches 200 ns apart | after calibration | 2 | 2 | 2 | pulses | extracted, `frontend` |
+| Pulses for two avalanches 200 ns apart | after calibration, nominal devices | 2 | 2 | 2 | pulses | extracted, `frontend` |
 | Pulses for two avalanches 100 ns apart | after calibration | 1 (ss_cold) | 2 | 2 | pulses | extracted, `frontend` |
 | Second avalanche peak over VTH at OUTA, 200 ns pair | after calibration, at the trimmed code | 1.48 (ss_cold) | 9.86 | 25.06 (ff_hot) | mV | extracted, `frontend` |
 | Second avalanche peak over VTH at OUTA, 100 ns pair | same | -1.27 (ss_cold) | 3.27 | 11.80 (ff_hot) | mV | extracted, `frontend` |
@@ -165,6 +166,9 @@ table.
 | OUTA residue 400 ns after an avalanche, model against transistors | 8 codes either side of the compensating code | 1.3 (ss_cold) | 2.8 | 4.1 (ff_hot) | % | model and extracted, `model` |
 | pzcal setup slack, 5 % derate | stock OpenROAD flow | 9.40 (slow) |  | 9.76 (fast) | ns | routed logic, `flow` |
 | pzcal hold slack, 5 % derate | stock OpenROAD flow | 0.12 (fast) |  | 0.29 (slow) | ns | routed logic, `flow` |
+
+At ss_cold, under mismatch, the second avalanche of a 200 ns pair is lost in some samples at the
+trimmed code, because its peak clears VTH by less than the offset spread at OUTA.
 
 A blank cell is a figure that the run gives at one corner only. For the threshold and the
 residual offset, Min and Max are the lowest and highest 3-sigma bounds over the corners and Typ
