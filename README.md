@@ -113,7 +113,7 @@ which CI prints:
   its aim.
 - `pair_margin`: the 200 ns pair is counted at every corner with nominal devices, but at
   ss_cold its second avalanche peaks only 1.48 mV over VTH at OUTA, less than two sigmas of
-  the offset there, so samples under mismatch there do lose it at the code that calibration
+  the offset there, so samples under mismatch do lose it at the code that calibration
   finds. The cause is the same as the timing's.
 - `headroom_margin`: the comparator's auto-zero stage keeps 52.1 mV over its vdsat at ss_cold,
   only 2.1 mV over the 50 mV rule, with nothing left for its layout.

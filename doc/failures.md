@@ -137,7 +137,7 @@ The gain is 3.6 % higher extracted, which lowers the threshold by 3.1 mV. Of tha
 
 From these, the loads give about 0.6 mV, the second stage about 0.4 mV (divided by a counting gain of only 7) and the pair about 0.36 mV. Larger loads put their drain and gate capacitance on D and cost 0.19 ns, which the timing row could not spare at 5.81 ns (ss_cold, pzc and amp extracted). Not fixed: with the amplifier's kick gone the delay is 5.17 ns and the threshold row is met, and the larger loads would take 0.19 ns of the 0.96 ns left on the schematic for the comparator's own extraction and mismatch for about 1.5 mV of threshold margin.
 
-**The second avalanche of a 200 ns pair is lost at ss_cold under mismatch.** At the code that calibration finds at ss_cold, nominal devices count both avalanches of the pair, but some mismatch samples give one pulse. The trimmed code there attenuates the edge about 26 times, so the second avalanche peaks only 1.48 mV over VTH at OUTA on nominal devices (`frontend`, clean-clone CI run of commit 9ff0366), less than two sigmas of the offset at OUTA while counting (about 0.8 mV from the comparator, the entry above, and 0.5 mV from the amplifier, the extracted figure in the threshold spread entry). The `frontend` bench runs the pair on nominal devices only, so it passes, and the datasheet and README had given two pulses with no condition. They now give the pair row for nominal devices and state the loss. Not fixed: the fix is a threshold that follows the code, not built yet, and `pair_margin` is on the pending list.
+**The second avalanche of a 200 ns pair is lost at ss_cold under mismatch.** At the code that calibration finds at ss_cold, nominal devices count both avalanches of the pair, but some mismatch samples give one pulse. The trimmed code there attenuates the edge about 26 times (`doc/attempts/timing_3.md`), so the second avalanche peaks only 1.48 mV over VTH at OUTA on nominal devices (`frontend`, clean-clone CI run of commit 9ff0366), less than two sigmas of the offset at OUTA while counting (about 0.8 mV from the comparator, the entry above, and 0.5 mV from the amplifier, the extracted figure in the threshold spread entry). The `frontend` bench runs the pair on nominal devices only, so it passes, and the datasheet and README had given two pulses with no condition. They now give the pair row for nominal devices and state the loss. Not fixed: the fix is a threshold that follows the code, not built yet, and `pair_margin` is on the pending list.
 
 **One threshold sample stopped with a time step too small** at ff_hot, 11 ns after the avalanche, when the bench's step was allowed to grow to 1 ns. The bench keeps its 0.1 ns step.
 
